@@ -1,0 +1,1 @@
+"""Naglad measurements on ngspice raw files."""
