@@ -1,0 +1,34 @@
+* Naglad boost tap
+
+* i_b = k*(0.2186*e7 + 0.1916*e6 - 0.4102*e5)*I_out0 from three E cells on
+* one Enz-Punzenberger node. Emitter counts 8:7:15 set the weights, and the
+* reference (base r0, 15 emitters) runs at I_k = k*67.7 uA. The taps' DC
+* cancels, so the output DC does not move with the boost code.
+.subckt naglad_tap_cell x5 x6 x7 r0 vcr vpk isum vdd vss
+* reference and loop
+xqr kt r0 et vss npn13G2 Nx=15
+xp1 kt vpk vdd naglad_psrc
+xp2 kt vpk vdd naglad_psrc
+xp3 kt vpk vdd naglad_psrc
+xp4 kt vpk vdd naglad_psrc
+xmf et kt vss vss sg13_hv_nmos w=10u l=0.45u as=5p ad=5p ps=21u pd=21u
+
+* V7 and I6 taps sink from the summing node
+xq7 isum x7 et vss npn13G2 Nx=8
+xq6 isum x6 et vss npn13G2 Nx=7
+
+* V5 tap, inverted by a short degenerated mirror
+xq5 c5 x5 et vss npn13G2 Nx=15
+* cascode keeps the tap's VCE near 0.5 V
+xmc p5 vcr c5 vss sg13_hv_nmos w=10u l=0.45u as=5p ad=5p ps=21u pd=21u
+* gm/I near 5 with 1.5 kohm, pole well above 20 fc(15)
+xrd vdd sd vdd rppd w=0.5u l=2.8u
+xrs vdd so vdd rppd w=0.5u l=2.8u
+xmd p5 p5 sd vdd sg13_hv_pmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
+xmo isum p5 so vdd sg13_hv_pmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
+
+* wire load
+cwk kt vss 5f
+cwe et vss 5f
+cwp p5 vss 5f
+.ends naglad_tap_cell
