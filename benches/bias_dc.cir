@@ -5,7 +5,8 @@
 .include ../circuits/naglad_bias.sp
 .option method=gear reltol=1e-4
 
-* supplies, vdd ramps in 100 us for the start-up run
+* supplies
+* vdd ramps in 100 us for the start-up run. The loads draw from vddl, so vdd carries the bias chain alone.
 vdd vdd 0 dc 3.3 pwl(0 0 100u 3.3)
 vddd vddd 0 1.2
 vddl vddl 0 3.3
@@ -133,8 +134,8 @@ xlpk7 opk vpk vddl naglad_psrc
 xlpk8 opk vpk vddl naglad_psrc
 
 .control
-save i(vmpu) i(vmnu) i(vmpf) i(vmnf) i(vmpk) i(vmref) i(vdd) v(r0) v(vcr)
-let errmax = 0
+save vmpu#branch vmnu#branch vmpf#branch vmnf#branch vmpk#branch vmref#branch vdd#branch r0 vcr
+set errmax = 0
 
 * sweep cutoff codes at boost 0
 echo "bias_dc: cutoff codes 0 to 15, boost 0"
@@ -150,22 +151,72 @@ while code < 16
   alter vfc3 dc = $&bit3
   op
   let law = 15.7e-6 * (2.5 + code) / 4
-  let ipu = op#branch.i(vmpu)
-  let inu = -op#branch.i(vmnu)
-  let rpu = ipu / law
-  let rnu = inu / law
-  let epu = 100 * abs(rpu - 1)
-  let enu = 100 * abs(rnu - 1)
-  if epu > errmax
-    let errmax = epu
+  let rpu = vmpu#branch / law
+  let rnu = -vmnu#branch / law
+  let rpf = vmpf#branch / 41.25e-6
+  let rnf = -vmnf#branch / 41.25e-6
+  let err = 100 * max(max(abs(rpu - 1), abs(rnu - 1)), max(abs(rpf - 1), abs(rnf - 1)))
+  if err > $errmax
+    set errmax = "$&err"
   end
-  if enu > errmax
-    let errmax = enu
-  end
-  let ipu_ua = ipu * 1e6
-  let inu_ua = inu * 1e6
-  echo "code $&code  vpu unit $&ipu_ua uA ratio $&rpu  vnu unit $&inu_ua uA ratio $&rnu"
-  destroy op
+  let ipu = 1e6 * vmpu#branch
+  let inu = -1e6 * vmnu#branch
+  let ipf = 1e6 * vmpf#branch
+  let inf = -1e6 * vmnf#branch
+  echo "code $&code  vpu $&ipu uA ($&rpu)  vnu $&inu uA ($&rnu)  vpf $&ipf uA ($&rpf)  vnf $&inf uA ($&rnf)"
   let code = code + 1
 end
 
+* sweep boost codes at cutoff code 8
+echo "bias_dc: boost codes 0 to 3, code 8"
+alter vfc0 dc = 0
+alter vfc1 dc = 0
+alter vfc2 dc = 0
+alter vfc3 dc = 1.2
+* The counter is kept in the const plot because every op opens a new plot.
+setplot const
+let boost = 0
+while boost < 4
+  let kbit0 = 1.2 * (boost - 2 * floor(boost / 2))
+  let kbit1 = 1.2 * floor(boost / 2)
+  alter vb0 dc = $&kbit0
+  alter vb1 dc = $&kbit1
+  op
+  let ipk = 1e6 * vmpk#branch
+  let ipu = 1e6 * vmpu#branch
+  let idd = -1e6 * vdd#branch
+  let vr0 = r0
+  let vvcr = vcr
+  if boost > 0
+    let rpk = vmpk#branch / (boost / 3 * 67.7e-6 / 4)
+    let err = 100 * abs(rpk - 1)
+    if err > $errmax
+      set errmax = "$&err"
+    end
+    echo "boost $&boost  vpk $&ipk uA ($&rpk)  vpu $&ipu uA  r0 $&vr0 V  vcr $&vvcr V  idd $&idd uA"
+  else
+    echo "boost $&boost  vpk $&ipk uA  vpu $&ipu uA  r0 $&vr0 V  vcr $&vvcr V  idd $&idd uA"
+  end
+  let boost = boost + 1
+end
+
+* figures at code 8, boost 3
+echo "law_err_max_pct = $errmax"
+echo "idd_ua = $&idd"
+echo "r0_v = $&vr0"
+echo "vcr_v = $&vvcr"
+let iptat_op = vmref#branch
+set iptat_dc = "$&iptat_op"
+
+* start-up from zero with the 100 us vdd ramp
+echo "bias_dc: start-up transient, vdd 0 to 3.3 V in 100 us"
+* The 0.1 us step limit avoids a timestep stall in the HBT self-heating model near 0.7 V of supply.
+tran 0.5u 300u 0 0.1u
+meas tran iptat_200 find vmref#branch at=200u
+meas tran iptat_300 find vmref#branch at=300u
+let iptat_ua = 1e6 * iptat_300
+let ptat_ratio = iptat_300 / $iptat_dc
+echo "iptat_ua = $&iptat_ua"
+echo "ptat_ratio = $&ptat_ratio"
+.endc
+.end

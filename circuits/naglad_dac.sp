@@ -8,16 +8,10 @@ xr s vss vss rppd w=0.5u l=20u
 xm d vn s vss sg13_hv_nmos w=1u l=2u as=0.55p ad=0.55p ps=3.1u pd=3.1u
 .ends naglad_dac_sink
 
-* boost sink, 23/8 of a unit (5.64 uA)
-.subckt naglad_dac_ksink d vn vss
-* W and the degeneration width both scale by 2.875 to keep the current density
-xr s vss vss rppd w=1.4375u l=20u
-xm d vn s vss sg13_hv_nmos w=2.875u l=2u as=1.58p ad=1.58p ps=6.6u pd=6.6u
-.ends naglad_dac_ksink
-
 * steering pair under two cascodes
 .subckt naglad_dac_switch out dump sel ref vcas c vss
-* wide lv pair stays in weak inversion, 0.6 V of gate swing steers completely
+* The dump side is held at vddd/2 instead of a complement, so no inverter is needed.
+* In weak inversion 0.6 V of gate difference steers the whole current.
 xon d1 sel c vss sg13_lv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
 xoff d2 ref c vss sg13_lv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
 * hv cascodes keep the lv drains below 1.5 V
@@ -31,15 +25,50 @@ xs c vn vss naglad_dac_sink
 xw out dump sel ref vcas c vss naglad_dac_switch
 .ends naglad_dac_cell
 
+* boost steering pair
+* ten times the unit pair width for 23 times its current
+.subckt naglad_dac_kswitch out dump sel ref vcas c vss
+xon d1 sel c vss sg13_lv_nmos w=20u l=0.5u as=10p ad=10p ps=41u pd=41u
+xoff d2 ref c vss sg13_lv_nmos w=20u l=0.5u as=10p ad=10p ps=41u pd=41u
+xc1 out vcas d1 vss sg13_hv_nmos w=10u l=0.5u as=5.5p ad=5.5p ps=21u pd=21u
+xc2 dump vcas d2 vss sg13_hv_nmos w=10u l=0.5u as=5.5p ad=5.5p ps=21u pd=21u
+.ends naglad_dac_kswitch
+
 * one boost unit
+* The boost step (22.57 uA) is 23/16 of an LSB, so 23 unit sinks give exactly twice the step.
+* naglad_bias spreads it over eight units, each then carrying I_k/4.
 .subckt naglad_dac_kcell out dump sel ref vcas vn vss
-xs c vn vss naglad_dac_ksink
-xw out dump sel ref vcas c vss naglad_dac_switch
+xs1 c vn vss naglad_dac_sink
+xs2 c vn vss naglad_dac_sink
+xs3 c vn vss naglad_dac_sink
+xs4 c vn vss naglad_dac_sink
+xs5 c vn vss naglad_dac_sink
+xs6 c vn vss naglad_dac_sink
+xs7 c vn vss naglad_dac_sink
+xs8 c vn vss naglad_dac_sink
+xs9 c vn vss naglad_dac_sink
+xs10 c vn vss naglad_dac_sink
+xs11 c vn vss naglad_dac_sink
+xs12 c vn vss naglad_dac_sink
+xs13 c vn vss naglad_dac_sink
+xs14 c vn vss naglad_dac_sink
+xs15 c vn vss naglad_dac_sink
+xs16 c vn vss naglad_dac_sink
+xs17 c vn vss naglad_dac_sink
+xs18 c vn vss naglad_dac_sink
+xs19 c vn vss naglad_dac_sink
+xs20 c vn vss naglad_dac_sink
+xs21 c vn vss naglad_dac_sink
+xs22 c vn vss naglad_dac_sink
+xs23 c vn vss naglad_dac_sink
+xw out dump sel ref vcas c vss naglad_dac_kswitch
 .ends naglad_dac_kcell
 
 .subckt naglad_dac vdd vss vddd fc0 fc1 fc2 fc3 b0 b1 iin iu ik
 
-* input mirror, eight units take the 15.7 uA reference
+* iu carries Io/4, two unit sinks per LSB
+
+* input mirror, eight units take the reference current
 xd1 iin iin vss naglad_dac_sink
 xd2 iin iin vss naglad_dac_sink
 xd3 iin iin vss naglad_dac_sink
@@ -50,18 +79,20 @@ xd7 iin iin vss naglad_dac_sink
 xd8 iin iin vss naglad_dac_sink
 xcn iin vss cap_cmim w=40u l=40u
 
-* cascode gate, two hv diodes below a resistor from vdd
-xrcas vdd vcas vss rppd w=0.5u l=270u
-xdc1 vcas vcas mid vss sg13_hv_nmos w=1u l=4u as=0.55p ad=0.55p ps=3.1u pd=3.1u
-xdc2 mid mid vss vss sg13_hv_nmos w=1u l=4u as=0.55p ad=0.55p ps=3.1u pd=3.1u
+* cascode gate
+* 156 kohm from vdd and two hv diodes give about 1.9 V at 9 uA, which keeps the lv drains below 1.5 V at 3.6 V
+xrcas vdd vcas vss rppd w=0.5u l=300u
+xdc1 vcas vcas mid vss sg13_hv_nmos w=4u l=1u as=2.2p ad=2.2p ps=9.1u pd=9.1u
+xdc2 mid mid vss vss sg13_hv_nmos w=4u l=1u as=2.2p ad=2.2p ps=9.1u pd=9.1u
 xccas vcas vss cap_cmim w=26u l=26u
 
-* dump-side gate at half of vddd
+* dump-side gate
+* two 60 kohm from vddd, 10 uA
 xrr1 vddd ref vss rppd w=0.5u l=115u
 xrr2 ref vss vss rppd w=0.5u l=115u
 xcref ref vss cap_cmim w=26u l=26u
 
-* offset, 2.5 LSB always on
+* offset, 2.5 LSB, always on
 xo1 iu vdd vddd ref vcas iin vss naglad_dac_cell
 xo2 iu vdd vddd ref vcas iin vss naglad_dac_cell
 xo3 iu vdd vddd ref vcas iin vss naglad_dac_cell
