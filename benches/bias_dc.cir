@@ -1,5 +1,6 @@
 * Naglad bias chain DC law and start-up
-.include ../circuits/naglad_units.sp
+.include ../circuits/naglad_psrc.sp
+.include ../circuits/naglad_nsrc.sp
 .include ../circuits/naglad_ref.sp
 .include ../circuits/naglad_dac.sp
 .include ../circuits/naglad_bias.sp

@@ -1,6 +1,7 @@
 naglad_logcomp transfer, input resistance, input loop and THD
 
-.include ../circuits/naglad_units.sp
+.include ../circuits/naglad_psrc.sp
+.include ../circuits/naglad_nsrc.sp
 .include ../circuits/naglad_logcomp.sp
 
 .param vdd=3.3

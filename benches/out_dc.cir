@@ -1,5 +1,6 @@
 * naglad_out dc bench
-.include circuits/naglad_units.sp
+.include circuits/naglad_psrc.sp
+.include circuits/naglad_nsrc.sp
 .include circuits/naglad_out.sp
 .option method=gear reltol=1e-4
 .param iunit=41.25u

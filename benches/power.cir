@@ -1,6 +1,7 @@
 Naglad power bench
 .include circuits/naglad_top.sp
 .include benches/naglad_fixture.inc
+.include benches/naglad_nodeset.inc
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

@@ -1,6 +1,7 @@
 * Naglad filter top level
 
-.include circuits/naglad_units.sp
+.include circuits/naglad_psrc.sp
+.include circuits/naglad_nsrc.sp
 .include circuits/naglad_ref.sp
 .include circuits/naglad_dac.sp
 .include circuits/naglad_bias.sp

@@ -1,4 +1,4 @@
-* Naglad unit current sources
+* Naglad unit PMOS source
 
 * unit hv PMOS source, current set by its gate line
 .subckt naglad_psrc out vg vdd
@@ -7,9 +7,3 @@ xr vdd s vdd rppd w=0.5u l=4u
 * long enough for output resistance, short enough for area
 xm out vg s vdd sg13_hv_pmos w=4u l=1u as=2.2p ad=2.2p ps=9.1u pd=9.1u
 .ends naglad_psrc
-
-* unit hv NMOS sink, current set by its gate line
-.subckt naglad_nsrc out vg vss
-xr s vss vss rppd w=0.5u l=4u
-xm out vg s vss sg13_hv_nmos w=2u l=1u as=1.1p ad=1.1p ps=5.1u pd=5.1u
-.ends naglad_nsrc
