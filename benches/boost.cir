@@ -1,6 +1,7 @@
 Naglad boost bench
 .include circuits/naglad_top.sp
 .include benches/naglad_fixture.inc
+.param guess_code={code}
 .include benches/naglad_nodeset.inc
 .param boost_code=0
 

@@ -1,6 +1,7 @@
 Naglad step bench
 .include circuits/naglad_top.sp
 .include benches/naglad_fixture.inc
+.param guess_code={code}
 .include benches/naglad_nodeset.inc
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 Naglad vce bench
 .include circuits/naglad_top.sp
 .include benches/naglad_fixture.inc
+.param guess_code={run_code}
 .include benches/naglad_nodeset.inc
 .param run_code=0 run_boost=0
 

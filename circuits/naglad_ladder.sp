@@ -5,7 +5,7 @@
 * its log node directly), so the node equation is C*VT*de/dt = Io*(e_a - e_b).
 * Capacitors are g*C_u with C_u = 11.5 pF at 1.5 fF/um2, trimmed for the
 * device capacitance on each node.
-.subckt naglad_ladder x1 x7 u6 r0 vcr vpu vnu vpk isum vdd vss
+.subckt naglad_ladder x1 x7 u6 r0 vcr vpu vnu vpk vpf isum vdd vss
 * RS and C1
 xrs x1 vnu vss naglad_r_cell
 xn1 x1 u1 vpu vnu vdd vss naglad_c_cell cw=40u cl=40u
@@ -37,5 +37,5 @@ xn6 x6 u6 vpu vnu vdd vss naglad_c_cell cw=90u cl=90u
 xs6 x6 x7 vpu vdd vss naglad_e_cell
 
 * boost tap
-xtap x5 x6 x7 r0 vcr vpk isum vdd vss naglad_tap_cell
+xtap x5 x6 x7 r0 vcr vpk vpf isum vdd vss naglad_tap_cell
 .ends naglad_ladder

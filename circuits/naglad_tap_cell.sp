@@ -4,13 +4,17 @@
 * one Enz-Punzenberger node. Emitter counts 8:7:15 set the weights, and the
 * reference (base r0, 15 emitters) runs at I_k = k*67.7 uA. The taps' DC
 * cancels, so the output DC does not move with the boost code.
-.subckt naglad_tap_cell x5 x6 x7 r0 vcr vpk isum vdd vss
+.subckt naglad_tap_cell x5 x6 x7 r0 vcr vpk vpf isum vdd vss
 * reference and loop
 xqr kt r0 et vss npn13G2 Nx=15
 xp1 kt vpk vdd naglad_psrc
 xp2 kt vpk vdd naglad_psrc
 xp3 kt vpk vdd naglad_psrc
 xp4 kt vpk vdd naglad_psrc
+* Trickle of about 0.4 uA keeps the tap HBTs biased at boost code 0, where
+* an HBT at zero current stalls the simulator's self-heating model. It leaves
+* k near 0.018, about 0.1 dB at cutoff.
+xpt kt vpf vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xmf et kt vss vss sg13_hv_nmos w=10u l=0.45u as=5p ad=5p ps=21u pd=21u
 
 * V7 and I6 taps sink from the summing node

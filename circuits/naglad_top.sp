@@ -21,7 +21,7 @@ xbias vdd vss iu ik ifix ilvl vpu vnu vpf vnf vpk r0 vcr naglad_bias
 
 * signal path
 xlc iin iin x1 r0 vcr vpu vnu vpf vnf vdd vss naglad_logcomp
-xlad x1 x7 u6 r0 vcr vpu vnu vpk isum vdd vss naglad_ladder
+xlad x1 x7 u6 r0 vcr vpu vnu vpk vpf isum vdd vss naglad_ladder
 xout x7 u6 isum iout r0 vcr vpu vnu vpf vnf vdd vss ep ep naglad_out
 
 * wire load on the long bias lines

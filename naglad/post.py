@@ -14,8 +14,9 @@ def _path(name):
 
 
 def _vector(data, name):
+    wanted = {name.lower(), f"i({name.lower()})", f"v({name.lower()})"}
     for key, value in data.items():
-        if key.lower() == name.lower():
+        if key.lower() in wanted:
             return value
     raise MeasureError(f"vector {name} missing; found {sorted(data)}")
 
@@ -28,6 +29,11 @@ def _response(name):
 def _gain_db(frequency, response, at_hz):
     gain = 20 * np.log10(np.abs(response))
     return float(np.interp(np.log(at_hz), np.log(frequency), gain))
+
+
+def _integrate(values, points):
+    integrate = getattr(np, "trapezoid", None) or getattr(np, "trapz")
+    return integrate(values, points)
 
 
 def _print(name, value):
@@ -68,7 +74,7 @@ def noise():
     band = noise_frequency <= fc * (1 + 1e-6)
     if band.sum() < 3 or noise_frequency[band][-1] < 0.98 * fc:
         raise MeasureError("noise sweep does not reach the cutoff")
-    noise_rms = np.sqrt(np.trapz(density[band] ** 2, noise_frequency[band]))
+    noise_rms = np.sqrt(_integrate(density[band] ** 2, noise_frequency[band]))
     amplitude = float(open(_path("amplitude.txt")).read().split()[0])
     signal_rms = abs(np.interp(np.log(5e6), np.log(frequency), np.abs(response))) * amplitude / np.sqrt(2)
     if noise_rms <= 0 or amplitude <= 0:
