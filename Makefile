@@ -15,6 +15,7 @@ signoff:
 
 demo:
 	$(SIGNOFF) sim signoff/naglad.toml ac --corner tt --at code=8 --samples 0
+	$(SIGNOFF) sim signoff/naglad.toml thd --corner tt --at code=8 --samples 0
 
 clean:
 	rm -rf build

@@ -80,17 +80,20 @@ def noise():
     if noise_rms <= 0 or amplitude <= 0:
         raise MeasureError("noise or signal is not positive")
     _print("fc_mhz", fc / 1e6)
-    _print("noise_rms_ua", noise_rms * 1e6)
+    _print("noise_rms_uv", noise_rms * 1e6)
     _print("dr_db", 20 * np.log10(signal_rms / noise_rms))
 
     # largest contributors, integrated over the same band
     totals = read_raw(_path("noise_total.raw"))
-    parts = {key: float(np.real(value[0])) for key, value in totals.items()
-             if key.lower().startswith("onoise_") and "total" not in key.lower()}
+    parts = {}
+    for key, value in totals.items():
+        name = key[2:-1] if key[:2].lower() in ("v(", "i(") else key
+        if name.lower().startswith("onoise_total_"):
+            parts[name[len("onoise_total_"):]] = abs(float(np.real(value[0])))
     if not parts:
         raise MeasureError("no per-device noise in the integrated plot")
     for rank, (key, value) in enumerate(sorted(parts.items(), key=lambda item: -item[1])[:5], 1):
-        print(f"contributor {rank}: {key[7:]} {value * 1e6:.4g} uA rms")
+        print(f"contributor {rank}: {key} {value * 1e6:.4g} uV rms at the load")
 
 
 def vce():
