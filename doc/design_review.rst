@@ -90,7 +90,7 @@ Findings on the plan
      - minor
      - Once drawn, naglad_out gets its own analog configuration, and the
        whole filter simulates its extracted netlist.
-     - naglad_out:layout (pending)
+     - naglad_out_layout (pending)
 
 Cases from the second review
 ----------------------------
