@@ -21,10 +21,10 @@ vb0 b0 0 0
 vb1 b1 0 0
 
 * bias chain
-xref vdd 0 idac ifix ilvl naglad_ref
+xref vdd 0 idac ifix ilvl refloop refloop naglad_ref
 vmref idac iin 0
-xdac vdd 0 vddd fc0 fc1 fc2 fc3 b0 b1 iin iu ik naglad_dac
-xbias vdd 0 iu ik ifix ilvl vpu vnu vpf vnf vpk r0 vcr naglad_bias
+xdac vdd 0 vddd fc0 fc1 fc2 fc3 b0 b1 iin vpu vpk naglad_dac
+xbias vdd 0 vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset naglad_bias
 
 * vpu load, 40 units
 vmpu opu1 0 2.0

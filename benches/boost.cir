@@ -1,29 +1,29 @@
 Naglad boost bench
 .include circuits/naglad_top.sp
-.include benches/naglad_fixture.inc
-.param guess_code={code}
-.include benches/naglad_nodeset.inc
-.param boost_code=0
-
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
-xcodes fc0 fc1 fc2 fc3 b0 b1 0 naglad_codes code={code} boost={boost_code} level={vddd}
+.param boost=0 vdd_start={vdd} ramp_time=1n
+.include benches/naglad_bench.inc
 
 isig 0 src dc 0 ac 1
-xsrc src iin 0 naglad_norton
-xdut iin iout fc0 fc1 fc2 fc3 b0 b1 vddd vdd 0 naglad_top
-vmeas load iout 0
-xload vdd load naglad_load
 
 .control
-save i(vmeas)
-ac dec 40 1e6 1e9
+save i(vmeas) i(vpin0) i(vpref)
+op
+let in0_ua = 8e6*i(vpin0)
+let iref_ua = 1e6*i(vpref)
+echo "in0_ua = $&in0_ua"
+echo "iref_ua = $&iref_ua"
+ac dec 200 1e6 1e9
 let h = i(vmeas)
 write boost0.raw h
 
-alterparam boost_code=3
+alterparam boost=3
 reset
-ac dec 40 1e6 1e9
+op
+let in0_ua = 8e6*i(vpin0)
+let iref_ua = 1e6*i(vpref)
+echo "in0_ua = $&in0_ua"
+echo "iref_ua = $&iref_ua"
+ac dec 200 1e6 1e9
 let h = i(vmeas)
 write boost3.raw h
 .endc

@@ -1,141 +1,159 @@
-naglad_logcomp transfer, input resistance, input loop and THD
+naglad_logcomp operating point, input transfer, input loop, THD and noise
 
-.include ../circuits/naglad_psrc.sp
-.include ../circuits/naglad_nsrc.sp
-.include ../circuits/naglad_logcomp.sp
+* The corner header goes after the title line and sets vdd and bias_scale. bias_scale
+* is the stand-in lines' current over its 27 C typical value (PTAT over the rppd corner).
 
-.param vdd=3.3
-.option method=gear reltol=1e-4
+.include circuits/naglad_psrc.sp
+.include circuits/naglad_nsrc.sp
+.include circuits/naglad_logcomp.sp
+
+.param code=8
+.param iunit={bias_scale*31.4u*(2.5+code)/8} ifix={bias_scale*41.25u}
+.param ipeak={bias_scale*165u}
 
 * supplies and rails
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vr0 r0 0 1.2
 vcr vcr 0 1.7
+vset vset 0 1.7
 
-* line bias
-ipu vpu 0 dc 41.25u
+* stand-in bias lines
+* The real lines are filtered below 200 kHz, so each gate is bypassed to keep the
+* stand-in diodes' noise out of the noise run.
+ipu vpu 0 {iunit}
 xpu vpu vpu vdd naglad_psrc
-inu vdd vnu dc 41.25u
+cpu vpu vdd 1u
+inu vdd vnu {iunit}
 xnu vnu vnu 0 naglad_nsrc
-ipf vpf 0 dc 41.25u
+cnu vnu 0 1u
+ipf vpf 0 {ifix}
 xpf vpf vpf vdd naglad_psrc
-inf vdd vnf dc 41.25u
+cpf vpf vdd 1u
+inf vdd vnf {ifix}
 xnf vnf vnf 0 naglad_nsrc
+cnf vnf 0 1u
 
-* ladder node held at r0, its current is I_j
+* ladder node held at r0, its current is the output
 vx1 x1 0 1.2
+hx1 nout 0 vx1 1
 
-* input source, AC-coupled Norton
-isig 0 nsig dc 0 sin(0 82.5u 5meg)
-rsig nsig 0 20k
+* AC-coupled Norton source
+isig 0 nsig dc 0 ac 0 sin(0 {ipeak} 5meg)
+rsig nsig 0 20k noisy=0
 csig nsig 0 0.3p
 ccouple nsig nin 1u
-idc 0 nin dc 0
-iac 0 nin dc 0 ac 0
-vmeas nin iin dc 0
+vmeas nin iin 0
 
 * input loop break
-vz isense iin dc 0 ac 0
-iz 0 iin dc 0 ac 0
+vbreak in_sense in_drive 0 ac 0
+ibreak 0 in_drive 0 ac 0
 
-xdut iin isense x1 r0 vcr vpu vnu vpf vnf vddb 0 naglad_logcomp
+xdut iin in_sense in_drive x1 r0 vcr vset vpu vnu vpf vnf vddb 0 naglad_logcomp
 
 .control
-set filetype=binary
-save v(iin) v(isense) i(vx1) i(vmeas) i(vz) i(vddb) i(vr0) v(xdut.ve) v(xdut.b) v(xdut.u) v(xdut.k) v(xdut.tail) v(xdut.gate)
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* operating point at code 8
-echo "running operating point at code 8"
-op
-let idd_ma = -i(vddb)*1e3
-let ij_ua = i(vx1)*1e6
-let ir0_ua = i(vr0)*1e6
-echo "idd_ma = $&idd_ma"
-echo "ij_ua = $&ij_ua"
-echo "ir0_ua = $&ir0_ua"
-print v(iin) v(xdut.b) v(xdut.ve) v(xdut.u) v(xdut.k) v(xdut.gate) v(xdut.tail)
-let vce_qin = v(iin) - v(xdut.ve)
-let vce_qj = 1.7 - 1.2
-let vce_qd = v(xdut.u) - 1.2
-let vce_qr = v(xdut.k) - v(xdut.ve)
-let vce_qf = 1.7 - v(xdut.gate)
-let vce_qa1 = 1.7 - v(xdut.tail)
-let vce_qa2 = v(xdut.b) - v(xdut.tail)
-print vce_qin vce_qj vce_qd vce_qr vce_qf vce_qa1 vce_qa2
-
-* sweep i_in at codes 0, 8 and 15
 foreach code 0 8 15
-  if $code = 0
-    set io = 39.25e-6
-  end
-  if $code = 8
-    set io = 165e-6
-  end
-  if $code = 15
-    set io = 275e-6
-  end
-  let iq = $io/4
-  alter ipu dc = $&iq
-  alter inu dc = $&iq
-  echo "running DC sweep at code $code"
-  dc idc -82.5u 82.5u 8.25u
-  let x = (vector(21)*8.25e-6 - 82.5e-6)/165e-6
-  let ratio = i(vx1)/(2*$io)
-  let err_pct = 100*(ratio - (1 + x))/(1 + x)
-  print x ratio err_pct
-  let worst = vecmax(abs(err_pct))
-  let lo = ratio[0]
-  let mid = ratio[10]
-  let hi = ratio[20]
-  echo "ratio_lo_code$code = $&lo"
-  echo "ratio_mid_code$code = $&mid"
-  echo "ratio_hi_code$code = $&hi"
-  echo "ratio_err_pct_code$code = $&worst"
+  alterparam code=$code
+  reset
+
+  * operating point
+  echo "running operating point at code $code"
+  op
+  let ij_ua = i(vx1)*1e6
+  let ij_ideal_ua = 2*@ipu[dc]*8*1e6
+  let ij_err_pct = 100*(ij_ua/ij_ideal_ua - 1)
+  let idd_ma = -i(vddb)*1e3
+  let icr_ma = -i(vcr)*1e3
+  let p_mw = idd_ma*v(vddb)
+  let ir0_ua = i(vr0)*1e6
+  echo "code $code: ij_ua = $&ij_ua ideal $&ij_ideal_ua error_pct $&ij_err_pct"
+  echo "code $code: idd_ma = $&idd_ma power_mw = $&p_mw icr_ma = $&icr_ma ir0_ua = $&ir0_ua"
+  print v(iin) v(xdut.b) v(xdut.ve) v(xdut.u) v(xdut.k) v(xdut.g2) v(xdut.z)
+  let vce = vector(9)
+  let vce[0] = v(iin) - v(xdut.ve)
+  let vce[1] = v(vcr) - v(x1)
+  let vce[2] = v(xdut.u) - v(r0)
+  let vce[3] = v(xdut.k) - v(xdut.ve)
+  let vce[4] = v(vcr) - v(xdut.g1)
+  let vce[5] = v(xdut.ve)
+  let vce[6] = v(vcr) - v(xdut.tail)
+  let vce[7] = v(xdut.a) - v(xdut.tail)
+  let vce[8] = v(xdut.y) - v(r0)
+  echo "vce order: qin qj qd qr qf qs qa1 qa2 qz"
+  print vce
+  let vce_max = vecmax(vce)
+  let vce_min = vecmin(vce)
+  echo "code $code: vce_max_v = $&vce_max vce_min_v = $&vce_min"
+
+  * input transfer and input resistance
+  echo "running input transfer at code $code"
+  alter isig ac = 1
+  ac dec 100 10k 2g
+  let hin = i(vx1)/i(vmeas)
+  let hlf = abs(hin[0])/(2*@ipu[dc]*8/(8*@ipf[dc]))
+  let hn = hin/hin[0]
+  let h_db = db(hn)
+  let h_deg = 180/pi*cph(hn)
+  let zin_ohm = abs(v(iin)/i(vmeas))
+  meas ac h_max_db max h_db from=1e5 to=4.4e8
+  meas ac h_min_db min h_db from=1e5 to=4.4e8
+  meas ac h_db_440 find h_db at=4.4e8
+  meas ac h_deg_440 find h_deg at=4.4e8
+  meas ac h_db_1g find h_db at=1e9
+  meas ac zin_1meg_ohm find zin_ohm at=1e6
+  meas ac zin_20meg_ohm find zin_ohm at=2e7
+  echo "code $code: h_lf_over_ideal = $&hlf"
+  wrdata logcomp_h_code{$code}.txt h_db h_deg zin_ohm
+  alter isig ac = 0
+
+  * input loop gain, voltage then current injection (Middlebrook)
+  echo "running input loop gain at code $code"
+  alter vbreak ac = 1
+  ac dec 50 10k 20g
+  let tv = -v(in_drive)/v(in_sense)
+  set vplot = $curplot
+  alter vbreak ac = 0
+  alter ibreak ac = 1
+  ac dec 50 10k 20g
+  let ti = (1 + i(vbreak))/(-i(vbreak))
+  let tvi = {$vplot}.tv
+  let tloop = (tvi*ti - 1)/(tvi + ti + 2)
+  let tmag = abs(tloop)
+  let tph = 180/pi*cph(tloop)
+  let in_loop_dc_db = db(tmag[0])
+  meas ac in_fcross_hz when tmag=1 fall=1
+  meas ac in_phase_deg find tph at=in_fcross_hz
+  let in_pm_deg = 180 + in_phase_deg
+  echo "code $code: in_loop_dc_db = $&in_loop_dc_db in_pm_deg = $&in_pm_deg"
+  wrdata logcomp_loop_code{$code}.txt tmag tph
+  alter ibreak ac = 0
 end
 
-* back to code 8
-alter ipu dc = 41.25u
-alter inu dc = 41.25u
+* noise of the injected current at code 8
+alterparam code=8
+reset
+echo "running noise at code 8"
+op
+let io = i(vx1)/2
+set io_val = "$&io"
+alter isig ac = 1
+noise v(nout) isig lin 1000 1meg 1g
+setplot previous
+let noise_over_2qio = onoise_spectrum^2/(2*1.602177e-19*$io_val)
+let n_1meg = noise_over_2qio[0]
+let n_50meg = noise_over_2qio[49]
+echo "code 8: noise_1meg_over_2qio = $&n_1meg noise_50meg_over_2qio = $&n_50meg"
+wrdata logcomp_noise_code8.txt noise_over_2qio
+alter isig ac = 0
 
-* input resistance
-echo "running input resistance"
-alter iac ac = 1
-ac lin 1 1meg 1meg
-let zin_1meg_ohm = mag(v(iin)/i(vmeas))
-echo "zin_1meg_ohm = $&zin_1meg_ohm"
-ac lin 1 20meg 20meg
-let zin_20meg_ohm = mag(v(iin)/i(vmeas))
-echo "zin_20meg_ohm = $&zin_20meg_ohm"
-alter iac ac = 0
-
-* loop gain, voltage then current injection
-* vz and iz combine as in Tian's method, so the gain is right although the amplifier input is not ideal
-echo "running input loop gain"
-alter vz ac = 1
-ac dec 40 10k 20g
-let tv = -v(iin)/v(isense)
-set vplot = $curplot
-alter vz ac = 0
-alter iz ac = 1
-ac dec 40 10k 20g
-let ti = (1 + i(vz))/(-i(vz))
-let tvi = {$vplot}.tv
-let tloop = (tvi*ti - 1)/(tvi + ti + 2)
-let tmag = mag(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac in_fcross_hz when tmag=1 fall=1
-meas ac in_phase_deg find tph at=in_fcross_hz
-let in_pm_deg = 180 + in_phase_deg
-let in_loop_dc = tmag[0]
-echo "in_loop_dc = $&in_loop_dc"
-echo "in_pm_deg = $&in_pm_deg"
-alter iz ac = 0
-
-* THD of I_j, 5 MHz tone of 82.5 uA peak
-* the window holds four whole periods, so a plain correlation at each harmonic needs no FFT window
-echo "running THD transient"
-tran 0.25n 1.2u 0.4u
+* THD of the injected current, 5 MHz at m = 0.5, code 8
+* the window holds four whole periods, so a plain correlation at each harmonic needs no window
+echo "running THD transient at code 8"
+tran 0.2n 1.2u 0.4u
 linearize i(vx1)
 let n = length(time) - 1
 let ij = i(vx1)[0,n-1]
@@ -147,12 +165,14 @@ let hsum = 0
 foreach k 2 3 4 5 6 7
   let ak = 2*mean(ij*cos(2*pi*$k*5e6*tt))
   let bk = 2*mean(ij*sin(2*pi*$k*5e6*tt))
-  let hsum = hsum + ak^2 + bk^2
+  let hk = sqrt(ak^2 + bk^2)
+  let hsum = hsum + hk^2
+  let hk_pct = 100*hk/h1
+  echo "code 8: hd{$k}_pct = $&hk_pct"
 end
 let thd_pct = 100*sqrt(hsum)/h1
-let ij_fund_ua = h1*1e6
-echo "ij_fund_ua = $&ij_fund_ua"
-echo "thd_pct = $&thd_pct"
+let m_out = h1/mean(ij)
+echo "code 8: thd_pct = $&thd_pct modulation_out = $&m_out"
 .endc
 
 .end

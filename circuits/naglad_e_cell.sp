@@ -1,22 +1,42 @@
 * Naglad exponential sink cell
 
-* Sinks Io*exp((b - x)/VT) from log node x. The reference npn holds d at
+* Sinks Io*exp((b - x)/VT) from log node x. The reference pair holds d at
 * x - VBE(Io) through the Enz-Punzenberger loop, so the sink's own signal
 * current never modulates the reference.
-.subckt naglad_e_cell x b vpu vdd vss
+.subckt naglad_e_cell x b vcr vpu vnu vdd vss
 * loop reference, same density as the sink
-xqe k x d vss npn13G2 Nx=8
-* sink, Nx=8 keeps re*I below 0.05 VT at code 15
-xqs x b d vss npn13G2 Nx=8
-* Io into the reference collector
+* Nx=16 keeps re*I below 0.05 VT at code 15
+xqe1 c x d vss npn13G2 Nx=8
+xqe2 c x d vss npn13G2 Nx=8
+* sink
+xqs1 x b d vss npn13G2 Nx=8
+xqs2 x b d vss npn13G2 Nx=8
+
+* reference collector cascode
+* It holds the reference near vcr - VGS whatever the loop node does, which
+* would otherwise saturate it when hot and overstress it when cold.
+* wide, so its VGS stays low up to Io(15)
+xmc k vcr c vss sg13_hv_nmos w=40u l=0.45u ng=2 as=11p ad=11p ps=45u pd=45u
+
+* Io into the loop node
 xp1 k vpu vdd naglad_psrc
 xp2 k vpu vdd naglad_psrc
 xp3 k vpu vdd naglad_psrc
 xp4 k vpu vdd naglad_psrc
+xp5 k vpu vdd naglad_psrc
+xp6 k vpu vdd naglad_psrc
+xp7 k vpu vdd naglad_psrc
+xp8 k vpu vdd naglad_psrc
+
+* loop follower, Io/8
+xqf vcr k g vss npn13G2 Nx=2
+xnf g vnu vss naglad_nsrc
+
 * loop device, 2 Io at 0.4 V drain
-xmf d k vss vss sg13_hv_nmos w=20u l=0.45u as=10p ad=10p ps=41u pd=41u
+xmf d g vss vss sg13_hv_nmos w=40u l=0.45u ng=2 as=20p ad=20p ps=82u pd=82u
 
 * wire load
 cwk k vss 5f
-cwd d vss 5f
+cwd d vss 8f
+cwg g vss 3f
 .ends naglad_e_cell

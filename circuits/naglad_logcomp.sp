@@ -1,22 +1,39 @@
 * Naglad input log compressor
 
-.subckt naglad_logcomp iin isense x1 r0 vcr vpu vnu vpf vnf vdd vss
+.subckt naglad_logcomp iin in_sense in_drive x1 r0 vcr vset vpu vnu vpf vnf vdd vss
 
 * input bias I_in0
 xbias1 iin vpf vdd naglad_psrc
 xbias2 iin vpf vdd naglad_psrc
 xbias3 iin vpf vdd naglad_psrc
 xbias4 iin vpf vdd naglad_psrc
+xbias5 iin vpf vdd naglad_psrc
+xbias6 iin vpf vdd naglad_psrc
+xbias7 iin vpf vdd naglad_psrc
+xbias8 iin vpf vdd naglad_psrc
 
-* input and injection pair
-* equal density with xqj at code 8 (165 uA against 330 uA)
-xqin iin b ve vss npn13G2 Nx=5
-* Nx=10 keeps re*I near 0.06 VT at code 15 (550 uA)
-xqj vcr b x1 vss npn13G2 Nx=10
+* input device
+* Nx=24 at I_in0, the expander pair's density, so its re*I distortion cancels at the
+* output and its base-resistance noise stays near 0.14 of its shot noise
+xqin1 iin b ve vss npn13G2 Nx=8
+xqin2 iin b ve vss npn13G2 Nx=8
+xqin3 iin b ve vss npn13G2 Nx=8
 
-* shift r0 up by VBE(2*Io)
-* same size and current as xqj, so the two track at every code
-xqd u u r0 vss npn13G2 Nx=10
+* injection into x1
+* Nx=40 keeps re*I below 0.05 VT at code 15 and -40 C
+xqj1 vcr b x1 vss npn13G2 Nx=8
+xqj2 vcr b x1 vss npn13G2 Nx=8
+xqj3 vcr b x1 vss npn13G2 Nx=8
+xqj4 vcr b x1 vss npn13G2 Nx=8
+xqj5 vcr b x1 vss npn13G2 Nx=8
+
+* shift r0 up by VBE(2 Io)
+* same count and current as the injection, so the two track at every code
+xqd1 u u r0 vss npn13G2 Nx=8
+xqd2 u u r0 vss npn13G2 Nx=8
+xqd3 u u r0 vss npn13G2 Nx=8
+xqd4 u u r0 vss npn13G2 Nx=8
+xqd5 u u r0 vss npn13G2 Nx=8
 xshift1 u vpu vdd naglad_psrc
 xshift2 u vpu vdd naglad_psrc
 xshift3 u vpu vdd naglad_psrc
@@ -25,9 +42,16 @@ xshift5 u vpu vdd naglad_psrc
 xshift6 u vpu vdd naglad_psrc
 xshift7 u vpu vdd naglad_psrc
 xshift8 u vpu vdd naglad_psrc
+xshift9 u vpu vdd naglad_psrc
+xshift10 u vpu vdd naglad_psrc
+xshift11 u vpu vdd naglad_psrc
+xshift12 u vpu vdd naglad_psrc
+xshift13 u vpu vdd naglad_psrc
+xshift14 u vpu vdd naglad_psrc
+xshift15 u vpu vdd naglad_psrc
+xshift16 u vpu vdd naglad_psrc
 
-* take the shift current back out of r0
-* r0 must carry base currents only, so eight vnu units return what xqd puts in
+* return the shift current from r0
 xreturn1 r0 vnu vss naglad_nsrc
 xreturn2 r0 vnu vss naglad_nsrc
 xreturn3 r0 vnu vss naglad_nsrc
@@ -36,54 +60,92 @@ xreturn5 r0 vnu vss naglad_nsrc
 xreturn6 r0 vnu vss naglad_nsrc
 xreturn7 r0 vnu vss naglad_nsrc
 xreturn8 r0 vnu vss naglad_nsrc
+xreturn9 r0 vnu vss naglad_nsrc
+xreturn10 r0 vnu vss naglad_nsrc
+xreturn11 r0 vnu vss naglad_nsrc
+xreturn12 r0 vnu vss naglad_nsrc
+xreturn13 r0 vnu vss naglad_nsrc
+xreturn14 r0 vnu vss naglad_nsrc
+xreturn15 r0 vnu vss naglad_nsrc
+xreturn16 r0 vnu vss naglad_nsrc
 
-* hold the reference device at I_in0
-* same size and current as xqin
-xqr k u ve vss npn13G2 Nx=5
+* reference device at I_in0
+xqr1 k u ve vss npn13G2 Nx=8
+xqr2 k u ve vss npn13G2 Nx=8
+xqr3 k u ve vss npn13G2 Nx=8
 xref1 k vpf vdd naglad_psrc
 xref2 k vpf vdd naglad_psrc
 xref3 k vpf vdd naglad_psrc
 xref4 k vpf vdd naglad_psrc
+xref5 k vpf vdd naglad_psrc
+xref6 k vpf vdd naglad_psrc
+xref7 k vpf vdd naglad_psrc
+xref8 k vpf vdd naglad_psrc
 
-* drive the ve sink through a follower
-* k must stay nearly still because the VBE of xqr moves with its VCE (Early effect). A degenerated
-* sink swung k by 0.4 V and cost 1.4% of gain, so a wide NMOS sits behind an npn follower instead.
-* two vnf units keep the follower pole well above this loop's 1.7 GHz crossover
-xqf vcr k gate vss npn13G2 Nx=1
-xfollow1 gate vnf vss naglad_nsrc
-xfollow2 gate vnf vss naglad_nsrc
-* wide for gm, short for a small gate load on the follower
-xmsink ve gate vss vss sg13_hv_nmos w=20u l=0.5u as=11p ad=11p ps=41.1u pd=41.1u
-* small on purpose, a larger k cap slows this loop into the input loop and costs it phase margin
-xck k vss cap_cmim w=6u l=6u
+* hold ve through a follower and an npn sink
+* The rppd shift (0.3 V at 27 C, PTAT) keeps the reference 0.4 V or more out of saturation
+* at 125 C, where two VBE alone would leave it near zero. The npn sink is five times
+* faster than an hv NMOS, and this loop must hold ve well past 440 MHz because any
+* signal current that reaches xqr shows up as gain error in the injection.
+xqf vcr k g1 vss npn13G2 Nx=4
+xrshift g1 g2 vss rppd w=1u l=7u
+xcshift g1 g2 cap_cmim w=20u l=20u
+xfollow1 g2 vnf vss naglad_nsrc
+xfollow2 g2 vnf vss naglad_nsrc
+xfollow3 g2 vnf vss naglad_nsrc
+xfollow4 g2 vnf vss naglad_nsrc
+xqs ve g2 vss vss npn13G2 Nx=8
+* sets the ve loop crossover near 3.6 GHz
+xck k vss cap_cmim w=14u l=14u
+
+* sense tap
+* The parent joins in_sense and in_drive. A testbench breaks the input loop there.
+xrsense iin in_drive vss rppd w=2u l=0.5u
 
 * input loop amplifier
-* vcr is the reference, so iin settles at the vcr level (xqin then has 0.5 V across it)
-* 124 uA per side for gm, which sets the input resistance at 20 MHz
-xqa1 vcr isense tail vss npn13G2 Nx=3
-xqa2 b vcr tail vss npn13G2 Nx=3
+xqa1 vcr in_sense tail vss npn13G2 Nx=4
+xqa2 a vset tail vss npn13G2 Nx=4
 xtail1 tail vnf vss naglad_nsrc
 xtail2 tail vnf vss naglad_nsrc
 xtail3 tail vnf vss naglad_nsrc
 xtail4 tail vnf vss naglad_nsrc
 xtail5 tail vnf vss naglad_nsrc
 xtail6 tail vnf vss naglad_nsrc
+xtail7 tail vnf vss naglad_nsrc
+xtail8 tail vnf vss naglad_nsrc
+xtail9 tail vnf vss naglad_nsrc
+xtail10 tail vnf vss naglad_nsrc
 xload1 b vpf vdd naglad_psrc
 xload2 b vpf vdd naglad_psrc
 xload3 b vpf vdd naglad_psrc
+xload4 b vpf vdd naglad_psrc
+xload5 b vpf vdd naglad_psrc
+* drops about 0.1 V to keep xqa2 below 1.3 V at -40 C
+xrc b a vss rppd w=1u l=2u
 
-* input loop compensation
-* The zero sits near 21 MHz, well below fc, so the closed-loop input transfer
-* stays flat to 0.3 dB. A zero near fc peaked it by 1.6 dB and gave the whole
-* filter 7 % step overshoot.
-xcin iin vss cap_cmim w=40u l=40u
-xrz b z vss rppd w=1u l=3u
-xcz z vss cap_cmim w=80u l=80u
+* resistive load of b
+* xrz sets the loop's high-frequency gain, so the input transfer has no zero of its own.
+* It returns to a private replica of u at the same density, so almost no DC flows in
+* it at any code and no signal reaches the translinear loop. Below a few MHz xry and
+* the replica add about 2.8 kohm at code 8, which raises the loop gain for the input resistance.
+* xcz holds z above that.
+xrz b z vss rppd w=2u l=1u
+xry z y vss rppd w=0.5u l=4u
+xqz y y r0 vss npn13G2 Nx=2
+xzbias y vpu vdd naglad_psrc
+xzreturn r0 vnu vss naglad_nsrc
+xcz z vss cap_cmim w=100u l=100u
+
+* damp the input node near crossover
+* the corner sits near 700 MHz, so the resistor adds almost no noise in the passband
+xrd iin d vss rppd w=1u l=2u
+xcd d vss cap_cmim w=16u l=16u
 
 * wire load
-cwire_b b vss 5f
-cwire_ve ve vss 5f
-cwire_u u vss 5f
+cwire_b b vss 10f
+cwire_ve ve vss 10f
+cwire_u u vss 10f
 cwire_k k vss 3f
+cwire_iin iin vss 10f
 
 .ends naglad_logcomp

@@ -1,80 +1,114 @@
 * Naglad output section
 
-.subckt naglad_out x7 u6 isum iout r0 vcr vpu vnu vpf vnf vdd vss ep_sense ep_drive
+.subckt naglad_out x7 u6 isum iout r0 vcr vcg vpu vnu vpf vnf vdd vss ep_sense ep_drive
 
 * C7 unit array
-* Sixteen 32.9 um squares give 26.07 pF. The HBTs and sinks on x7 add about 0.23 pF, which brings the node to 26.3 pF.
-xc7a x7 vss cap_cmim w=32.9u l=32.9u
-xc7b x7 vss cap_cmim w=32.9u l=32.9u
-xc7c x7 vss cap_cmim w=32.9u l=32.9u
-xc7d x7 vss cap_cmim w=32.9u l=32.9u
-xc7e x7 vss cap_cmim w=32.9u l=32.9u
-xc7f x7 vss cap_cmim w=32.9u l=32.9u
-xc7g x7 vss cap_cmim w=32.9u l=32.9u
-xc7h x7 vss cap_cmim w=32.9u l=32.9u
-xc7i x7 vss cap_cmim w=32.9u l=32.9u
-xc7j x7 vss cap_cmim w=32.9u l=32.9u
-xc7k x7 vss cap_cmim w=32.9u l=32.9u
-xc7l x7 vss cap_cmim w=32.9u l=32.9u
-xc7m x7 vss cap_cmim w=32.9u l=32.9u
-xc7n x7 vss cap_cmim w=32.9u l=32.9u
-xc7o x7 vss cap_cmim w=32.9u l=32.9u
-xc7p x7 vss cap_cmim w=32.9u l=32.9u
+* 16 units give 52.13 pF. The devices on x7 add 0.36 to 0.42 pF at fc, which
+* brings the node to the 52.5 pF of g7*C_u.
+xc7a x7 vss cap_cmim w=46.55u l=46.55u
+xc7b x7 vss cap_cmim w=46.55u l=46.55u
+xc7c x7 vss cap_cmim w=46.55u l=46.55u
+xc7d x7 vss cap_cmim w=46.55u l=46.55u
+xc7e x7 vss cap_cmim w=46.55u l=46.55u
+xc7f x7 vss cap_cmim w=46.55u l=46.55u
+xc7g x7 vss cap_cmim w=46.55u l=46.55u
+xc7h x7 vss cap_cmim w=46.55u l=46.55u
+xc7i x7 vss cap_cmim w=46.55u l=46.55u
+xc7j x7 vss cap_cmim w=46.55u l=46.55u
+xc7k x7 vss cap_cmim w=46.55u l=46.55u
+xc7l x7 vss cap_cmim w=46.55u l=46.55u
+xc7m x7 vss cap_cmim w=46.55u l=46.55u
+xc7n x7 vss cap_cmim w=46.55u l=46.55u
+xc7o x7 vss cap_cmim w=46.55u l=46.55u
+xc7p x7 vss cap_cmim w=46.55u l=46.55u
 
 * L6 source into x7
-* four times the Nx=2 up-shift diode on u6, which carries Io/4
-xqs vcr u6 x7 vss npn13G2 Nx=8
+* Nx=16 at Io, the size and current of the up-shift diode on u6
+xqs1 vcr u6 x7 vss npn13G2 Nx=8
+xqs2 vcr u6 x7 vss npn13G2 Nx=8
 
 * RL sink of Io
 xrl1 x7 vnu vss naglad_nsrc
 xrl2 x7 vnu vss naglad_nsrc
 xrl3 x7 vnu vss naglad_nsrc
 xrl4 x7 vnu vss naglad_nsrc
+xrl5 x7 vnu vss naglad_nsrc
+xrl6 x7 vnu vss naglad_nsrc
+xrl7 x7 vnu vss naglad_nsrc
+xrl8 x7 vnu vss naglad_nsrc
 
 * expander pair on eo
-* Qr and Qx have 60 emitters each (re = 0.48 ohm). The re.I drop sets HD2 near re.I/(4 VT) at m = 0.5, so the pair is sized for THD and not only for re.I below 0.05 VT.
-xqr1 ep_sense r0 eo vss npn13G2 Nx=10
-xqr2 ep_sense r0 eo vss npn13G2 Nx=10
-xqr3 ep_sense r0 eo vss npn13G2 Nx=10
-xqr4 ep_sense r0 eo vss npn13G2 Nx=10
-xqr5 ep_sense r0 eo vss npn13G2 Nx=10
-xqr6 ep_sense r0 eo vss npn13G2 Nx=10
-xqx1 isum x7 eo vss npn13G2 Nx=10
-xqx2 isum x7 eo vss npn13G2 Nx=10
-xqx3 isum x7 eo vss npn13G2 Nx=10
-xqx4 isum x7 eo vss npn13G2 Nx=10
-xqx5 isum x7 eo vss npn13G2 Nx=10
-xqx6 isum x7 eo vss npn13G2 Nx=10
+* Nx=24 each at I_out0, the density of the compressor's input HBT, so the
+* input's re*I term cancels here. Base-resistance noise is 0.13 x 2qI each.
+xqr1 ref r0 eo vss npn13G2 Nx=8
+xqr2 ref r0 eo vss npn13G2 Nx=8
+xqr3 ref r0 eo vss npn13G2 Nx=8
+xqx1 isum x7 eo vss npn13G2 Nx=8
+xqx2 isum x7 eo vss npn13G2 Nx=8
+xqx3 isum x7 eo vss npn13G2 Nx=8
 
-* EP loop holding Qr at I_out0
-* ep_sense and ep_drive must be joined by the parent. They are separate pins so a testbench can break the loop.
-xep1 ep_sense vpf vdd naglad_psrc
-xep2 ep_sense vpf vdd naglad_psrc
-xep3 ep_sense vpf vdd naglad_psrc
-xep4 ep_sense vpf vdd naglad_psrc
-* wide enough that ep_sense sits near 1 V, matching the VCE of Qx
-xmep eo ep_drive vss vss sg13_hv_nmos w=20u l=0.5u as=11p ad=11p ps=41.1u pd=41.1u
+* reference collector cascode
+* Same size, current and gate as the output cascode, so ref sits at the isum level.
+xmcr k cascode_gate ref vss sg13_hv_nmos w=40u l=0.45u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+
+* reference current I_out0
+xep1 k vpf vdd naglad_psrc
+xep2 k vpf vdd naglad_psrc
+xep3 k vpf vdd naglad_psrc
+xep4 k vpf vdd naglad_psrc
+xep5 k vpf vdd naglad_psrc
+xep6 k vpf vdd naglad_psrc
+xep7 k vpf vdd naglad_psrc
+xep8 k vpf vdd naglad_psrc
+
+* loop compensation
+* 0.49 pF puts the crossover near 650 MHz with 67 to 70 degrees of margin.
+* The pole at ep_drive (the sink's gate) and the cascode's pole at ref set the
+* excess phase.
+xck k vss cap_cmim w=18u l=18u
+
+* loop follower
+* Four units keep the follower's pole at ep_sense well above the crossover.
+xqf vcr k ep_sense vss npn13G2 Nx=2
+xfb1 ep_sense vnf vss naglad_nsrc
+xfb2 ep_sense vnf vss naglad_nsrc
+xfb3 ep_sense vnf vss naglad_nsrc
+xfb4 ep_sense vnf vss naglad_nsrc
+
+* eo sink
+* 60u keeps the sink saturated at eo = 0.39 V (slow, -40 C). A wider gate
+* loads ep_drive and costs phase margin.
+xmep eo ep_drive vss vss sg13_hv_nmos w=60u l=0.45u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
 
 * output cascode
-xmc iout cascode_gate isum vss sg13_hv_nmos w=20u l=0.5u as=11p ad=11p ps=41.1u pd=41.1u
+xmc iout cascode_gate isum vss sg13_hv_nmos w=40u l=0.45u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
 * cascode gate replica
-* Quarter-width diode at a quarter of the current, standing on 24 kohm so isum copies 1.0 V.
-xrep cascode_gate vpf vdd naglad_psrc
-xmr cascode_gate cascode_gate replica vss sg13_hv_nmos w=5u l=0.5u as=2.75p ad=2.75p ps=11.1u pd=11.1u
-xrr replica vss vss rppd w=0.5u l=47.5u
-xcg cascode_gate vss cap_cmim w=20u l=20u
+* The follower at the pair's density puts replica at vcg - VBE, and the
+* one-eighth NMOS diode adds the cascodes' gate-source voltage, so isum and ref
+* sit at vcg - VBE and both HBTs hold vcg - r0 at every corner.
+xrq1 vcr vcg replica vss npn13G2 Nx=2
+xrq2 vcr vcg replica vss npn13G2 Nx=2
+xrq3 vcr vcg replica vss npn13G2 Nx=2
+xrs1 replica vnf vss naglad_nsrc
+xrs2 replica vnf vss naglad_nsrc
+xrp cascode_gate vpf vdd naglad_psrc
+xmr cascode_gate cascode_gate replica vss sg13_hv_nmos w=5u l=0.45u as=2.75p ad=2.75p ps=11.1u pd=11.1u
+xcg cascode_gate vss cap_cmim w=30u l=30u
 
-* isum clamp for tap reversal
-* Mk is four times Mkr, so it sinks 50 uA with isum near 1.38 V and leaks about 50 nA at 1.0 V.
-xkr clamp_ref vpf vdd naglad_psrc
-xmkr clamp_gate clamp_gate clamp_ref clamp_ref sg13_hv_pmos w=10u l=0.5u as=5.5p ad=5.5p ps=21.1u pd=21.1u
-xrk clamp_gate vss vss rppd w=0.5u l=27.5u
-xmk vss clamp_gate isum isum sg13_hv_pmos w=40u l=0.5u as=22p ad=22p ps=81.1u pd=81.1u
+* isum clamp
+* The main device is 12 replicas wide, so it sinks about 500 uA at isum = vcr
+* and a 300 uA tap reversal below that. Both bodies sit on vdd, because
+* the body effect shuts the clamp off at the normal isum level. With the body
+* on its source it leaked 3 to 15 uA into iout at 125 C.
+xmkr clamp_gate clamp_gate vcr vdd sg13_hv_pmos w=20u l=0.5u as=11p ad=11p ps=41.1u pd=41.1u
+xkr clamp_gate vnf vss naglad_nsrc
+xmk vss clamp_gate isum vdd sg13_hv_pmos w=240u l=0.5u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u
 
 * wire load
 cw_eo eo vss 5f
-cw_isum isum vss 5f
-cw_sense ep_sense vss 3f
+cw_isum isum vss 8f
+cw_k k vss 3f
+cw_drive ep_drive vss 3f
 cw_gate cascode_gate vss 3f
 .ends naglad_out

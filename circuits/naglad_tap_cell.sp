@@ -2,34 +2,45 @@
 
 * i_b = k*(0.2186*e7 + 0.1916*e6 - 0.4102*e5)*I_out0 from three E cells on
 * one Enz-Punzenberger node. Emitter counts 8:7:15 set the weights, and the
-* reference (base r0, 15 emitters) runs at I_k = k*67.7 uA. The taps' DC
+* reference (base r0, 15 emitters) runs at I_k = k*135.4 uA. The taps' DC
 * cancels, so the output DC does not move with the boost code.
-.subckt naglad_tap_cell x5 x6 x7 r0 vcr vpk vpf isum vdd vss
-* reference and loop
-xqr kt r0 et vss npn13G2 Nx=15
+.subckt naglad_tap_cell x5 x6 x7 r0 vcr vpk vpf vnf isum vdd vss
+* reference, 8 + 7 emitters
+xqr1 ct r0 et vss npn13G2 Nx=8
+xqr2 ct r0 et vss npn13G2 Nx=7
+* collector cascode holds the reference near 0.5 V at every boost code
+xmc kt vcr ct vss sg13_hv_nmos w=10u l=0.45u as=5.5p ad=5.5p ps=21u pd=21u
 xp1 kt vpk vdd naglad_psrc
 xp2 kt vpk vdd naglad_psrc
 xp3 kt vpk vdd naglad_psrc
 xp4 kt vpk vdd naglad_psrc
+xp5 kt vpk vdd naglad_psrc
+xp6 kt vpk vdd naglad_psrc
+xp7 kt vpk vdd naglad_psrc
+xp8 kt vpk vdd naglad_psrc
 * Trickle of about 0.4 uA keeps the tap HBTs biased at boost code 0, where
 * an HBT at zero current stalls the simulator's self-heating model. It leaves
-* k near 0.018, about 0.1 dB at cutoff.
+* k near 0.01, under 0.1 dB at cutoff.
 xpt kt vpf vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.3p ad=0.3p ps=2.2u pd=2.2u
-xmf et kt vss vss sg13_hv_nmos w=10u l=0.45u as=5p ad=5p ps=21u pd=21u
+* loop follower lifts the loop node one VBE above the loop device's gate
+xqf vcr kt gt vss npn13G2 Nx=2
+xnf gt vnf vss naglad_nsrc
+xmf et gt vss vss sg13_hv_nmos w=20u l=0.45u as=11p ad=11p ps=42u pd=42u
 
 * V7 and I6 taps sink from the summing node
 xq7 isum x7 et vss npn13G2 Nx=8
 xq6 isum x6 et vss npn13G2 Nx=7
 
 * V5 tap, inverted by a short degenerated mirror
-xq5 c5 x5 et vss npn13G2 Nx=15
+xq5a c5 x5 et vss npn13G2 Nx=8
+xq5b c5 x5 et vss npn13G2 Nx=7
 * cascode keeps the tap's VCE near 0.5 V
-xmc p5 vcr c5 vss sg13_hv_nmos w=10u l=0.45u as=5p ad=5p ps=21u pd=21u
-* gm/I near 5 with 1.5 kohm, pole well above 20 fc(15)
-xrd vdd sd vdd rppd w=0.5u l=2.8u
-xrs vdd so vdd rppd w=0.5u l=2.8u
-xmd p5 p5 sd vdd sg13_hv_pmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
-xmo isum p5 so vdd sg13_hv_pmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
+xmc5 p5 vcr c5 vss sg13_hv_nmos w=20u l=0.45u as=11p ad=11p ps=42u pd=42u
+* gm/I near 5 with 0.73 kohm, pole well above 20 fc(15)
+xrd vdd sd vdd rppd w=1u l=2.8u
+xrs vdd so vdd rppd w=1u l=2.8u
+xmd p5 p5 sd vdd sg13_hv_pmos w=12u l=0.45u as=6p ad=6p ps=25u pd=25u
+xmo isum p5 so vdd sg13_hv_pmos w=12u l=0.45u as=6p ad=6p ps=25u pd=25u
 
 * wire load
 cwk kt vss 5f

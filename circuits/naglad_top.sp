@@ -13,19 +13,26 @@
 .include circuits/naglad_logcomp.sp
 .include circuits/naglad_out.sp
 
-.subckt naglad_top iin iout fc0 fc1 fc2 fc3 b0 b1 vddd vdd vss
+* whole filter with its three loops open at their break pins
+.subckt naglad_core iin iout fc0 fc1 fc2 fc3 b0 b1 vddd vdd vss
++ ref_sense ref_drive in_sense in_drive ep_sense ep_drive
 * reference, cutoff DAC and bias lines
-xref vdd vss idac ifix ilvl naglad_ref
-xdac vdd vss vddd fc0 fc1 fc2 fc3 b0 b1 idac iu ik naglad_dac
-xbias vdd vss iu ik ifix ilvl vpu vnu vpf vnf vpk r0 vcr naglad_bias
+xref vdd vss idac ifix ilvl ref_sense ref_drive naglad_ref
+xdac vdd vss vddd fc0 fc1 fc2 fc3 b0 b1 idac vpu vpk naglad_dac
+xbias vdd vss vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset naglad_bias
 
 * signal path
-xlc iin iin x1 r0 vcr vpu vnu vpf vnf vdd vss naglad_logcomp
-xlad x1 x7 u6 r0 vcr vpu vnu vpk vpf isum vdd vss naglad_ladder
-xout x7 u6 isum iout r0 vcr vpu vnu vpf vnf vdd vss ep ep naglad_out
+xlc iin in_sense in_drive x1 r0 vcr vset vpu vnu vpf vnf vdd vss naglad_logcomp
+xlad x1 x7 u6 r0 vcr vpu vnu vpk vpf vnf isum vdd vss naglad_ladder
+xout x7 u6 isum iout r0 vcr vcg vpu vnu vpf vnf vdd vss ep_sense ep_drive naglad_out
 
 * wire load on the long bias lines
 cwvpu vpu vss 50f
 cwvnu vnu vss 50f
 cwr0 r0 vss 30f
+.ends naglad_core
+
+.subckt naglad_top iin iout fc0 fc1 fc2 fc3 b0 b1 vddd vdd vss
+xcore iin iout fc0 fc1 fc2 fc3 b0 b1 vddd vdd vss
++ ref_loop ref_loop in_loop in_loop ep_loop ep_loop naglad_core
 .ends naglad_top

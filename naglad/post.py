@@ -1,12 +1,25 @@
 """Figures of the benches, computed from the raw files a deck wrote"""
 import os
+import re
 import sys
 
 import numpy as np
 
-from naglad.measure import MeasureError, cutoff, delay_variation_pct, thd_pct, worst
+from naglad.measure import (MeasureError, cutoff, delay_variation_pct, loop_gain, phase_margin,
+                            thd_pct, worst)
 from naglad.raw import read_raw
 from naglad.vce import hbt_terminals, worst_vce
+
+# Live-circuit windows over every corner: I_in0 is PTAT, 330 uA at 27 C, and
+# the reference current 15.6 uA; both move about +-10 % with the resistor corner.
+IN0_UA = (200.0, 600.0)
+IREF_UA = (8.0, 30.0)
+
+# noise band start, stated here and in the noise deck
+NOISE_START_HZ = 1e3
+
+FALLBACK_MARKS = ("transient op started", "transient op finished", "dc solution failed",
+                  "simulation(s) aborted", "timestep too small")
 
 
 def _path(name):
@@ -18,7 +31,7 @@ def _vector(data, name):
     for key, value in data.items():
         if key.lower() in wanted:
             return value
-    raise MeasureError(f"vector {name} missing; found {sorted(data)}")
+    raise MeasureError(f"vector {name} missing; found {sorted(data)[:20]}")
 
 
 def _response(name):
@@ -40,7 +53,43 @@ def _print(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def printed_figures(text, name):
+    """Every value the deck printed as 'name = number', in order."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+    return [float(value) for value in pattern.findall(text)]
+
+
+def check_run(text):
+    """Fail on a run whose operating point is not the circuit's own or whose bias is dead.
+
+    Returns the first I_in0 the deck printed, in uA.
+    """
+    lowered = text.lower()
+    for mark in FALLBACK_MARKS:
+        if mark in lowered:
+            raise MeasureError(f"the run log says '{mark}': the operating point is not the circuit's own")
+    in0 = printed_figures(text, "in0_ua")
+    reference = printed_figures(text, "iref_ua")
+    if not in0 or not reference:
+        raise MeasureError("the deck printed no in0_ua or iref_ua bias probe")
+    for value in in0:
+        if not IN0_UA[0] <= value <= IN0_UA[1]:
+            raise MeasureError(f"I_in0 = {value:.4g} uA is outside {IN0_UA}: the circuit is dead")
+    for value in reference:
+        if not IREF_UA[0] <= value <= IREF_UA[1]:
+            raise MeasureError(f"reference current {value:.4g} uA is outside {IREF_UA}: the circuit is dead")
+    return in0[0]
+
+
+def _checked_log():
+    path = _path("run.log")
+    if not os.path.exists(path):
+        raise MeasureError(f"{path} missing")
+    return check_run(open(path, errors="replace").read())
+
+
 def ac():
+    _checked_log()
     frequency, response = _response("ac.raw")
     fc = cutoff(frequency, response, reference_hz=1e6)
     _print("fc_mhz", fc / 1e6)
@@ -49,6 +98,7 @@ def ac():
 
 
 def boost():
+    _checked_log()
     frequency, flat = _response("boost0.raw")
     boosted_frequency, boosted = _response("boost3.raw")
     if not np.array_equal(frequency, boosted_frequency):
@@ -59,50 +109,95 @@ def boost():
     _print("gd_var_boost_pct", delay_variation_pct(frequency, boosted, fc))
 
 
+def fundamental_ua(time, signal, fundamental_hz, periods):
+    """Peak amplitude of the fundamental over the last whole periods, in uA."""
+    span = periods / fundamental_hz
+    uniform = np.linspace(time[-1] - span, time[-1], 256 * periods, endpoint=False)
+    values = np.interp(uniform, time, signal)
+    phase = 2 * np.pi * fundamental_hz * uniform
+    return 1e6 * 2 * abs(np.mean(values * np.exp(-1j * phase)))
+
+
 def thd():
+    in0 = _checked_log()
     data = read_raw(_path("thd.raw"))
     time = np.real(_vector(data, "time"))
-    _print("thd_pct", thd_pct(time, np.real(_vector(data, "iout")), 5e6, 4))
+    signal = np.real(_vector(data, "iout"))
+    # the output is 0 dB from the input tone of 0.5 I_in0, so a dead path shows here
+    amplitude = fundamental_ua(time, signal, 5e6, 4)
+    _print("fundamental_ua", amplitude)
+    if not 0.25 * in0 <= amplitude <= 1.0 * in0:
+        raise MeasureError(f"fundamental {amplitude:.4g} uA is out of range for I_in0 = {in0:.4g} uA")
+    _print("in0_ua", in0)
+    _print("thd_pct", thd_pct(time, signal, 5e6, 4))
+
+
+def device_of(name):
+    """Device instance that a noise source belongs to.
+
+    ngspice names the parts of one device with a suffix after its instance
+    path (an HBT's rb, ic and ib, a resistor's thermal and flicker parts), and
+    the subcircuit devices of the kit add one more level (q., n., r.).
+    """
+    name = name.lower()
+    if name.startswith("onoise_total_"):
+        name = name[len("onoise_total_"):]
+    name = re.sub(r"^(q|n|m|r|d|c)\.", "", name)
+    parts = name.split(".")
+    # drop the model's own leaf (qnpn13g2, nsg13_hv_nmos, nr1) and any part suffix
+    while parts and re.fullmatch(r"(q|n)?(npn13g2\w*|sg13_\w+|nr\d|r\d)|(_\w+)", parts[-1]):
+        parts.pop()
+    return ".".join(parts)
 
 
 def noise():
+    in0 = _checked_log()
     frequency, response = _response("noise_ac.raw")
     fc = cutoff(frequency, response, reference_hz=1e6)
     spectrum = read_raw(_path("noise_spectrum.raw"))
     noise_frequency = np.real(_vector(spectrum, "frequency"))
     density = np.real(_vector(spectrum, "onoise_spectrum"))
+    if noise_frequency[0] > NOISE_START_HZ * 1.001:
+        raise MeasureError(f"noise sweep starts at {noise_frequency[0]:.4g} Hz, above {NOISE_START_HZ:.4g} Hz")
     band = noise_frequency <= fc * (1 + 1e-6)
     if band.sum() < 3 or noise_frequency[band][-1] < 0.98 * fc:
         raise MeasureError("noise sweep does not reach the cutoff")
     noise_rms = np.sqrt(_integrate(density[band] ** 2, noise_frequency[band]))
-    amplitude = float(open(_path("amplitude.txt")).read().split()[0])
+    amplitude = 0.5 * in0 * 1e-6
     signal_rms = abs(np.interp(np.log(5e6), np.log(frequency), np.abs(response))) * amplitude / np.sqrt(2)
     if noise_rms <= 0 or amplitude <= 0:
         raise MeasureError("noise or signal is not positive")
     _print("fc_mhz", fc / 1e6)
-    _print("noise_rms_uv", noise_rms * 1e6)
+    _print("noise_rms_na", noise_rms * 1e9)
     _print("dr_db", 20 * np.log10(signal_rms / noise_rms))
 
-    # largest contributors, integrated over the same band
+    # largest contributors, each device once, integrated over the whole sweep
     totals = read_raw(_path("noise_total.raw"))
-    parts = {}
+    devices = {}
     for key, value in totals.items():
         name = key[2:-1] if key[:2].lower() in ("v(", "i(") else key
-        if name.lower().startswith("onoise_total_"):
-            parts[name[len("onoise_total_"):]] = abs(float(np.real(value[0])))
-    if not parts:
+        if not name.lower().startswith("onoise_total_"):
+            continue
+        power = abs(float(np.real(value[0]))) ** 2
+        devices[device_of(name)] = devices.get(device_of(name), 0.0) + power
+    if not devices:
         raise MeasureError("no per-device noise in the integrated plot")
-    for rank, (key, value) in enumerate(sorted(parts.items(), key=lambda item: -item[1])[:5], 1):
-        print(f"contributor {rank}: {key} {value * 1e6:.4g} uV rms at the load")
+    total = sum(devices.values())
+    for rank, (key, value) in enumerate(sorted(devices.items(), key=lambda item: -item[1])[:5], 1):
+        print(f"contributor {rank}: {key} {100 * value / total:.1f} % of the output noise power")
 
 
 def vce():
+    _checked_log()
     directory = os.environ.get("SIGNOFF_DIR", ".")
     text = "\n".join(open(os.path.join(directory, name)).read() for name in ("cells.spice", "run.sp"))
     terminals = hbt_terminals(text)
     runs = sorted(name for name in os.listdir(directory) if name.startswith("vce_") and name.endswith(".raw"))
-    if not runs:
-        raise MeasureError("no vce_*.raw written")
+    expected = {"vce_code0_boost0.raw", "vce_code0_boost3.raw", "vce_code15_boost0.raw",
+                "vce_code15_boost3.raw", "vce_code0_square.raw", "vce_code8_tone.raw"}
+    missing = expected - set(runs)
+    if missing:
+        raise MeasureError(f"vce runs missing: {sorted(missing)}")
     results = []
     for name in runs:
         value, instance = worst_vce(read_raw(os.path.join(directory, name)), terminals)
@@ -112,10 +207,49 @@ def vce():
     _print("vce_max_v", worst(results, "max"))
 
 
+def check():
+    """Only the run checks, for decks that print their own figure."""
+    in0 = _checked_log()
+    print(f"operating point checked, I_in0 {in0:.4g} uA")
+
+
+def startup():
+    log = open(_path("run.log"), errors="replace").read()
+    lowered = log.lower()
+    for mark in ("simulation(s) aborted", "timestep too small"):
+        if mark in lowered:
+            raise MeasureError(f"the start-up transient stopped: '{mark}'")
+    settled = printed_figures(log, "iref_settled_ua")
+    ramp = printed_figures(log, "iref_ramp_end_ua")
+    final = printed_figures(log, "iref_final_ua")
+    if not settled or not ramp or not final:
+        raise MeasureError("the start-up deck printed no reference currents")
+    if not IREF_UA[0] <= settled[0] <= IREF_UA[1]:
+        raise MeasureError(f"settled reference current {settled[0]:.4g} uA is dead")
+    _print("ptat_ratio", ramp[0] / settled[0])
+    _print("final_ratio", final[0] / settled[0])
+
+
+def loops():
+    _checked_log()
+    for loop, figure in (("ref", "ref_pm_deg"), ("in", "in_pm_deg"), ("ep", "ep_pm_deg")):
+        voltage = read_raw(_path(f"loop_{loop}_v.raw"))
+        current = read_raw(_path(f"loop_{loop}_i.raw"))
+        frequency = np.real(_vector(voltage, "frequency"))
+        if not np.array_equal(frequency, np.real(_vector(current, "frequency"))):
+            raise MeasureError(f"the two {loop} loop runs differ in frequency")
+        gain = loop_gain(_vector(voltage, "va"), _vector(voltage, "vb"), _vector(current, "ib"))
+        margin, crossover = phase_margin(frequency, gain)
+        print(f"{loop} loop: crossover {crossover / 1e6:.4g} MHz, DC loop gain {20 * np.log10(abs(gain[0])):.3g} dB")
+        _print(figure, margin)
+
+
 def main(argv):
-    steps = {"ac": ac, "boost": boost, "thd": thd, "noise": noise, "vce": vce}
+    steps = {"ac": ac, "boost": boost, "thd": thd, "noise": noise, "vce": vce, "check": check,
+             "startup": startup, "loops": loops}
     if len(argv) != 2 or argv[1] not in steps:
         sys.exit("usage: python3 -m naglad.post {" + "|".join(steps) + "}")
+    print(f"post {argv[1]} in {os.environ.get('SIGNOFF_DIR', '.')}")
     steps[argv[1]]()
 
 

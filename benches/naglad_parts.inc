@@ -1,6 +1,6 @@
-* Naglad bench fixture
+* Naglad bench parts
 
-* Code pins at vddd levels through 1 kohm; the pins are static in every bench
+* Code pins at vddd levels through 1 kohm
 .subckt naglad_codes fc0 fc1 fc2 fc3 b0 b1 vss params: code=8 boost=0 level=1.2
 v0 d0 vss {level*(code - 2*floor(code/2))}
 v1 d1 vss {level*(floor(code/2) - 2*floor(code/4))}

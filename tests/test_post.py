@@ -1,0 +1,290 @@
+"""Tests of the bench scripts on raw files with known answers"""
+import numpy as np
+import pytest
+from scipy import signal
+
+from naglad import post
+from naglad.measure import MeasureError, cutoff, delay_variation_pct, loop_gain, phase_margin, thd_pct
+from naglad.raw import read_raw
+
+GOOD_LOG = "in0_ua = 330.1\niref_ua = 15.6\n"
+
+
+def write_raw(path, columns, complex_data=True):
+    """Write an ngspice binary raw file; the first column is the scale."""
+    names = list(columns)
+    points = len(columns[names[0]])
+    lines = ["Title: test", "Date: none", "Plotname: test",
+             f"Flags: {'complex' if complex_data else 'real'}",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
+    dtype = np.complex128 if complex_data else np.float64
+    table = np.column_stack([np.asarray(columns[name], dtype=dtype) for name in names])
+    path.write_bytes(("\n".join(lines + ["Binary:"]) + "\n").encode() + table.tobytes())
+
+
+def seventh_order(fc_hz, frequency):
+    """Bessel-type seventh-order lowpass, normalised to its -3 dB point."""
+    numerator, denominator = signal.bessel(7, 2 * np.pi * fc_hz, analog=True, norm="mag")
+    _, response = signal.freqs(numerator, denominator, 2 * np.pi * frequency)
+    return response
+
+
+@pytest.fixture
+def run_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(GOOD_LOG)
+    return tmp_path
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ", 1)
+            found[name.strip()] = float(value)
+    return found
+
+
+# measurements
+
+def test_seventh_order_cutoff_past_minus_180_degrees():
+    print("seventh-order response, phase wraps well before cutoff")
+    frequency = np.logspace(6, 9, 601)
+    response = seventh_order(80e6, frequency)
+    assert np.degrees(np.unwrap(np.angle(response)))[-1] < -360
+    assert cutoff(frequency, response, reference_hz=1e6) == pytest.approx(80e6, rel=0.003)
+    assert cutoff(frequency, seventh_order(160e6, frequency), reference_hz=1e6) == pytest.approx(160e6, rel=0.003)
+
+
+def test_seventh_order_delay_variation():
+    print("a Bessel filter's delay is flat to within a few percent up to cutoff")
+    frequency = np.logspace(6, 9, 601)
+    response = seventh_order(80e6, frequency)
+    variation = delay_variation_pct(frequency, response, 80e6)
+    assert variation < 0.5
+    # a flipped phase gives a negative delay and must fail
+    with pytest.raises(MeasureError):
+        delay_variation_pct(frequency, np.conj(response), 80e6)
+    # reading past the cutoff must give more variation
+    assert delay_variation_pct(frequency, response, 160e6) > variation + 5
+
+
+def test_boosted_response_with_ripple_above_reference():
+    print("a boosted response rises above its 1 MHz value before it falls")
+    frequency = np.logspace(6, 9, 601)
+    s = 2j * np.pi * frequency / (2 * np.pi * 80e6)
+    response = seventh_order(80e6, frequency) * (1 - 1.0 * s ** 2)
+    peak = 20 * np.log10(np.abs(response)).max() - 20 * np.log10(abs(response[0]))
+    assert peak > 3
+    fine = np.logspace(6, 9, 300001)
+    fine_response = seventh_order(80e6, fine) * (1 - (1j * fine / 80e6) ** 2)
+    expected = fine[np.nonzero(20 * np.log10(np.abs(fine_response / fine_response[0])) < -3.0103)[0][0]]
+    assert cutoff(frequency, response, reference_hz=1e6) == pytest.approx(expected, rel=0.002)
+
+
+def test_thd_on_variable_step_transient_with_startup():
+    print("variable time steps and a start-up before the window")
+    generator = np.random.default_rng(7)
+    steps = generator.uniform(0.2e-9, 2.5e-9, 4000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= 1.0e-6]
+    tone = np.sin(2 * np.pi * 5e6 * time) + 0.01 * np.sin(2 * np.pi * 10e6 * time)
+    startup = 3 * np.exp(-time / 20e-9)
+    assert thd_pct(time, tone + startup, 5e6, 4) == pytest.approx(1.0, abs=0.02)
+    assert thd_pct(time, np.sin(2 * np.pi * 5e6 * time), 5e6, 4) < 0.01
+    # a doubled fundamental misses the real harmonic
+    assert abs(thd_pct(time, tone, 10e6, 4) - 1.0) > 0.5
+
+
+def test_loop_gain_of_known_loop():
+    print("a single-pole amplifier with 100 ohm output into a 1 kohm load, feedback 0.5")
+    frequency = np.logspace(3, 10, 701)
+    s = 2j * np.pi * frequency
+    gain = 1000 / (1 + s / (2 * np.pi * 1e6)) / (1 + s / (2 * np.pi * 1e9))
+    output, load, feedback = 100.0, 1e3, 0.5
+    # the loop: b drives the amplifier through the feedback, a is the amplifier's output
+    amplifier = gain * feedback
+    z = output / load
+    probe_b = 1 / (1 + amplifier + z)
+    probe_a = probe_b - 1
+    current_v = output / (1 + amplifier + z)
+    probe_current = 1 - current_v / load
+    expected = amplifier / (1 + z)
+    measured = loop_gain(probe_a, probe_b, probe_current)
+    assert np.allclose(measured, expected, rtol=1e-9)
+    margin, crossover = phase_margin(frequency, measured)
+    exact_margin, exact_crossover = phase_margin(frequency, expected)
+    assert margin == pytest.approx(exact_margin, abs=0.01)
+    assert 20 < margin < 90
+    # a flipped probe reads a positive-feedback loop and must fail
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, -measured)
+
+
+# bench scripts
+
+def test_check_run_passes_live_circuit(run_dir, capsys):
+    post.check()
+    assert "330.1" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log", [
+    "in0_ua = 0.0038\niref_ua = 15.6\n",
+    "in0_ua = 330\niref_ua = 0.001\n",
+    "Note: Transient op started\nin0_ua = 330\niref_ua = 15.6\n",
+    "iref_ua = 15.6\n",
+    "",
+])
+def test_check_run_fails_dead_circuit(run_dir, log):
+    (run_dir / "run.log").write_text(log)
+    with pytest.raises(MeasureError):
+        post.check()
+
+
+def test_check_run_needs_a_log(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        post.check()
+
+
+def test_ac_script(run_dir, capsys):
+    frequency = np.logspace(6, 9, 601)
+    response = 0.5 * seventh_order(80e6, frequency)
+    write_raw(run_dir / "ac.raw", {"frequency": frequency, "h": response})
+    post.ac()
+    found = figures(capsys)
+    assert found["fc_mhz"] == pytest.approx(80, rel=0.003)
+    assert found["gain_db"] == pytest.approx(-6.02, abs=0.01)
+    assert found["gd_var_pct"] == pytest.approx(delay_variation_pct(frequency, response, 80e6), rel=1e-3)
+
+
+def test_ac_script_fails_on_truncated_raw(run_dir):
+    frequency = np.logspace(6, 9, 601)
+    write_raw(run_dir / "ac.raw", {"frequency": frequency, "h": seventh_order(80e6, frequency)})
+    data = (run_dir / "ac.raw").read_bytes()
+    (run_dir / "ac.raw").write_bytes(data[:-1000])
+    with pytest.raises(Exception):
+        post.ac()
+
+
+def test_boost_script(run_dir, capsys):
+    frequency = np.logspace(6, 9, 601)
+    flat = seventh_order(80e6, frequency)
+    s = 1j * frequency / 80e6
+    write_raw(run_dir / "boost0.raw", {"frequency": frequency, "h": flat})
+    write_raw(run_dir / "boost3.raw", {"frequency": frequency, "h": flat * (1 - s ** 2)})
+    post.boost()
+    found = figures(capsys)
+    assert found["boost_db"] == pytest.approx(6.02, abs=0.05)
+    assert found["fc_mhz"] == pytest.approx(80, rel=0.003)
+
+
+def test_boost_script_catches_swapped_runs(run_dir, capsys):
+    frequency = np.logspace(6, 9, 601)
+    flat = seventh_order(80e6, frequency)
+    s = 1j * frequency / 80e6
+    write_raw(run_dir / "boost3.raw", {"frequency": frequency, "h": flat})
+    write_raw(run_dir / "boost0.raw", {"frequency": frequency, "h": flat * (1 - s ** 2)})
+    post.boost()
+    assert figures(capsys)["boost_db"] < 0
+
+
+def test_thd_script(run_dir, capsys):
+    time = np.linspace(0, 1e-6, 4001)
+    iout = 330e-6 + 165e-6 * np.sin(2 * np.pi * 5e6 * time) + 1.65e-6 * np.sin(2 * np.pi * 15e6 * time)
+    write_raw(run_dir / "thd.raw", {"time": time, "iout": iout}, complex_data=False)
+    post.thd()
+    found = figures(capsys)
+    assert found["thd_pct"] == pytest.approx(1.0, abs=0.01)
+    assert found["fundamental_ua"] == pytest.approx(165, rel=0.01)
+
+
+def test_thd_script_fails_on_dead_output(run_dir):
+    time = np.linspace(0, 1e-6, 4001)
+    iout = 330e-6 + 1e-9 * np.sin(2 * np.pi * 5e6 * time)
+    write_raw(run_dir / "thd.raw", {"time": time, "iout": iout}, complex_data=False)
+    with pytest.raises(MeasureError):
+        post.thd()
+
+
+def test_noise_script(run_dir, capsys):
+    frequency = np.logspace(6, 9, 601)
+    response = seventh_order(80e6, frequency)
+    write_raw(run_dir / "noise_ac.raw", {"frequency": frequency, "h": response})
+    noise_frequency = np.logspace(3, np.log10(80e6), 200)
+    density = np.full(noise_frequency.size, 10e-12)
+    write_raw(run_dir / "noise_spectrum.raw", {"frequency": noise_frequency, "onoise_spectrum": density},
+              complex_data=False)
+    write_raw(run_dir / "noise_total.raw", {
+        "onoise_total_q.xdut.xcore.xlad.xs1.xqe1.qnpn13g2_rb": [3e-9],
+        "onoise_total_q.xdut.xcore.xlad.xs1.xqe1.qnpn13g2_ic": [4e-9],
+        "onoise_total_n.xdut.xcore.xbias.xfol.nsg13_hv_nmos": [1e-9],
+    }, complex_data=False)
+    post.noise()
+    out = capsys.readouterr().out
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    noise_rms = 10e-12 * np.sqrt(80e6 - 1e3)
+    signal_rms = 0.5 * 330.1e-6 * abs(np.interp(np.log(5e6), np.log(frequency), np.abs(response))) / np.sqrt(2)
+    assert found["dr_db"] == pytest.approx(20 * np.log10(signal_rms / noise_rms), abs=0.05)
+    # the HBT's two parts are one device, 25 of 26 parts of the power
+    assert "contributor 1: xdut.xcore.xlad.xs1.xqe1 96.2 %" in out
+
+
+def test_noise_script_needs_band_start(run_dir):
+    frequency = np.logspace(6, 9, 601)
+    write_raw(run_dir / "noise_ac.raw", {"frequency": frequency, "h": seventh_order(80e6, frequency)})
+    noise_frequency = np.logspace(4, np.log10(80e6), 200)
+    write_raw(run_dir / "noise_spectrum.raw", {"frequency": noise_frequency,
+                                               "onoise_spectrum": np.full(200, 1e-11)}, complex_data=False)
+    with pytest.raises(MeasureError):
+        post.noise()
+
+
+def test_device_of_groups_parts():
+    assert post.device_of("onoise_total_q.xdut.xq1.qnpn13g2_rb") == "xdut.xq1"
+    assert post.device_of("onoise_total_q.xdut.xq1.qnpn13g2_ic") == "xdut.xq1"
+    assert post.device_of("onoise_total_n.xdut.xm.nsg13_hv_nmos") == "xdut.xm"
+
+
+def test_startup_script(run_dir, capsys):
+    (run_dir / "run.log").write_text("iref_settled_ua = 15.6\niref_ramp_end_ua = 14.04\niref_final_ua = 15.6\n")
+    post.startup()
+    assert figures(capsys)["ptat_ratio"] == pytest.approx(0.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("log", [
+    "iref_settled_ua = 0.001\niref_ramp_end_ua = 0.001\niref_final_ua = 0.001\n",
+    "Timestep too small\niref_settled_ua = 15.6\niref_ramp_end_ua = 15.6\niref_final_ua = 15.6\n",
+    "iref_settled_ua = 15.6\n",
+])
+def test_startup_script_fails(run_dir, log):
+    (run_dir / "run.log").write_text(log)
+    with pytest.raises(MeasureError):
+        post.startup()
+
+
+def test_loops_script(run_dir, capsys):
+    frequency = np.logspace(3, 10, 701)
+    s = 2j * np.pi * frequency
+    for loop, pole in (("ref", 1e3), ("in", 1e5), ("ep", 1e6)):
+        amplifier = 1000 / (1 + s / (2 * np.pi * pole)) / (1 + s / (2 * np.pi * 1000 * pole))
+        z = 0.1
+        probe_b = 1 / (1 + amplifier + z)
+        probe_current = 1 - z / (1 + amplifier + z)
+        write_raw(run_dir / f"loop_{loop}_v.raw", {"frequency": frequency, "va": probe_b - 1, "vb": probe_b})
+        write_raw(run_dir / f"loop_{loop}_i.raw", {"frequency": frequency, "ib": probe_current})
+    post.loops()
+    found = figures(capsys)
+    fine = np.logspace(3, 10, 70001)
+    s = 2j * np.pi * fine
+    exact, _ = phase_margin(fine, 1000 / (1 + s / (2 * np.pi * 1e6)) / (1 + s / (2 * np.pi * 1e9)) / 1.1)
+    for name in ("ref_pm_deg", "in_pm_deg", "ep_pm_deg"):
+        assert found[name] == pytest.approx(exact, abs=0.2)
+
+
+def test_raw_reader_round_trip(tmp_path):
+    frequency = np.logspace(6, 9, 11)
+    write_raw(tmp_path / "x.raw", {"frequency": frequency, "h": 1 / (1 + 1j * frequency / 1e7)})
+    data = read_raw(tmp_path / "x.raw")
+    assert np.allclose(np.real(data["frequency"]), frequency)
