@@ -10,8 +10,8 @@ isig 0 src dc 0 ac 1
 hsense nout 0 vmeas 1
 
 * Band: 1 kHz to the output current's own -3 dB point, which the ac run finds.
+* The sweep runs 10 % past it and the bench script integrates up to it.
 .control
-save i(vmeas) i(vpin0) i(vpref) v(nout)
 op
 let in0_ua = 8e6*i(vpin0)
 let iref_ua = 1e6*i(vpref)
@@ -24,7 +24,8 @@ let mag = db(h)
 meas ac ref find mag at=1e6
 let target = ref - 3.0103
 meas ac fcut when mag=target fall=1
-noise v(nout) isig dec 40 1e3 $&fcut 1
+let fstop = 1.1*fcut
+noise v(nout) isig dec 40 1e3 $&fstop 1
 setplot noise1
 write noise_spectrum.raw onoise_spectrum
 setplot noise2

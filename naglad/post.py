@@ -159,10 +159,14 @@ def noise():
     density = np.real(_vector(spectrum, "onoise_spectrum"))
     if noise_frequency[0] > NOISE_START_HZ * 1.001:
         raise MeasureError(f"noise sweep starts at {noise_frequency[0]:.4g} Hz, above {NOISE_START_HZ:.4g} Hz")
-    band = noise_frequency <= fc * (1 + 1e-6)
-    if band.sum() < 3 or noise_frequency[band][-1] < 0.98 * fc:
+    if noise_frequency[-1] < fc:
         raise MeasureError("noise sweep does not reach the cutoff")
-    noise_rms = np.sqrt(_integrate(density[band] ** 2, noise_frequency[band]))
+    band = noise_frequency < fc
+    if band.sum() < 3:
+        raise MeasureError("fewer than three noise points below the cutoff")
+    edge = np.interp(np.log(fc), np.log(noise_frequency), density ** 2)
+    points = np.append(noise_frequency[band], fc)
+    noise_rms = np.sqrt(_integrate(np.append(density[band] ** 2, edge), points))
     amplitude = 0.5 * in0 * 1e-6
     signal_rms = abs(np.interp(np.log(5e6), np.log(frequency), np.abs(response))) * amplitude / np.sqrt(2)
     if noise_rms <= 0 or amplitude <= 0:

@@ -212,7 +212,7 @@ def test_noise_script(run_dir, capsys):
     frequency = np.logspace(6, 9, 601)
     response = seventh_order(80e6, frequency)
     write_raw(run_dir / "noise_ac.raw", {"frequency": frequency, "h": response})
-    noise_frequency = np.logspace(3, np.log10(80e6), 200)
+    noise_frequency = np.logspace(3, np.log10(88e6), 200)
     density = np.full(noise_frequency.size, 10e-12)
     write_raw(run_dir / "noise_spectrum.raw", {"frequency": noise_frequency, "onoise_spectrum": density},
               complex_data=False)
