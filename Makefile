@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 AC_RUN = build/signoff/naglad.sim.ac/spec/ac/tt_code_8.0
+VENV = build/venv
 
 .PHONY: test pytest signoff demo clean
 
@@ -14,10 +15,16 @@ pytest:
 signoff:
 	$(SIGNOFF) run signoff/naglad.toml
 
-demo:
-	$(SIGNOFF) sim signoff/naglad.toml ac --corner tt --at code=8 --samples 0
-	$(PYTHON) -m naglad.plot $(AC_RUN)/ac.raw build/ac_tt_code8.png
-	$(SIGNOFF) sim signoff/naglad.toml thd --corner tt --at code=8 --samples 0
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
+# the bench scripts run as python3, so the venv leads the path
+demo: $(VENV)/bin/python
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim signoff/naglad.toml ac --corner tt --at code=8 --samples 0
+	$(VENV)/bin/python -m naglad.plot $(AC_RUN)/ac.raw build/ac_tt_code8.png
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim signoff/naglad.toml thd --corner tt --at code=8 --samples 0
 
 clean:
 	rm -rf build

@@ -141,3 +141,132 @@ Cases from the second review
        125 °C, and a run at constant supply that shows the start-up branch
        leaves the zero state.
      - naglad_startup_slow_ramp (pending)
+
+Findings on the first cut
+-------------------------
+
+These come from simulations of the first cut at tt, slow and fast. "Pending"
+again means that the covering row is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The followers' shared collector rail was also the input loop's
+       setpoint, so its swing reached iin (10.6 % and 15.3 % group-delay
+       variation at codes 8 and 15). The whole filter reached an operating
+       point only from an interpolated guess, because vnu was made from vpu
+       through a replica chain on the filtered r0 gate and the 100 kΩ line
+       filters collapsed the lines under gmin stepping.
+     - blocking
+     - The input loop takes its setpoint from vset, a follower that carries
+       no signal current. vpu is the DAC's own cascoded diode, vnu and vnf
+       are one mirror from it and from vpf, every line is filtered by a
+       capacitor at its diode node, and the collector rail and vset are
+       followers on the r0 level chain. The guess and its generator are
+       removed.
+     - every bench gives its figure at tt and fast from the circuit; at
+       slow no operating point is reached (pending)
+   * - R12
+     - The input loop's 21 MHz compensation zero left a pole-zero doublet and
+       1.7 % of step overshoot against 0.06 % with a flat compressor.
+     - serious
+     - The input loop is loaded resistively into a replica of the up-shift
+       diode, with no RC zero. Step overshoot at code 8 is now 0.009 %.
+     - step_tt; in_loop_pm
+   * - R13
+     - The E cell drove its sink device straight from the reference
+       collector, which added group delay and raised fc by 3 %.
+     - serious
+     - An npn follower drives the loop device's gate.
+     - gd_variation at codes 8 and 15 (pending at slow)
+   * - R14
+     - The expander pair was twelve times the input HBT's size, so the input's
+       re·I distortion was not cancelled (0.90 % THD at tt).
+     - serious
+     - The input HBT and both expander devices are Nx = 24 at 330 µA.
+       THD at tt, code 8 is 0.21 %.
+     - thd at every corner (pending at slow)
+   * - R15
+     - The reference amplifier's noise passed the 160 kHz line filters and
+       reached iout through I_out0.
+     - serious
+     - The reference's output gate line has a 9.7 MΩ rhigh and 40 pF filter
+       near 400 Hz, outside its loop, with a start-up bypass.
+     - dynamic_range (48.2 dB at tt; pending at slow)
+   * - R16
+     - The up-shift diodes at Io/4 and C_u = 11.5 pF left no margin on
+       dynamic range.
+     - serious
+     - Up-shift diodes carry Io at the followers' density, and every current
+       and capacitance is doubled (C_u = 23 pF, I_in0 = I_out0 = 330 µA).
+       Power at code 8, boost 3 is 37.8 mW.
+     - dynamic_range, power
+   * - R17
+     - At boost code 0 the tap reference saturated and its gate line floated.
+     - serious
+     - The tap reference sits under a collector cascode with a loop follower,
+       and a long PMOS holds vpk near vdd when the DAC leaves it open.
+     - vce_max at boost 0 and 3, boost_max (5.78 dB at tt)
+   * - R18
+     - A bench printed figures of a dead circuit after ngspice's transient
+       fallback.
+     - blocking
+     - Every bench prints I_in0 and the reference current from probes on
+       the lines, and its script fails on the fallback's log lines and on
+       out-of-range currents (and, for THD, on a missing fundamental).
+     - tests/test_post.py; every bench
+   * - R19
+     - Noise was integrated on the load voltage to its own cutoff, from an
+       unstated start.
+     - serious
+     - The noise bench senses the output current itself and integrates
+       from 1 kHz to the output current's cutoff.
+     - noise bench, tests/test_post.py
+   * - R20
+     - Group delay was read at 40 points a decade and the measurement tests
+       missed real cases.
+     - minor
+     - 200 points a decade, and tests with a seventh-order response, a
+       variable-step transient, a boosted response, dead-circuit logs and
+       raw-file cases for every bench script.
+     - pytest
+   * - R21
+     - C5 sized as C1 drove the first cut into a limit cycle.
+     - serious
+     - R11 and R13. The same fault now settles with 3.6 % overshoot and is
+       caught by gd_variation. The fourteen 80 % and 120 % capacitor runs
+       have not been run.
+     - planted fault; naglad_ladder_stability (pending)
+   * - R22
+     - With the loop follower, the E-cell reference sees VGS + 2 VBE - r0,
+       up to 1.59 V at slow and code 15.
+     - blocking
+     - Every E-cell and tap reference has its own hv NMOS collector cascode.
+       Its gate is the collector rail, because a separate high-impedance
+       gate line stopped the whole filter from converging (design notes).
+     - vce_max (pending)
+   * - R23
+     - The expander pair's base-resistance noise was missing from the budget.
+     - minor
+     - Nx = 24 keeps each device at 0.13 × 2qIo.
+     - dynamic_range_stretch (48.2 dB at tt, not met)
+   * - R24
+     - A bypass driven by the start-up detector released the reference
+       filter early.
+     - minor
+     - A detector releases the bypass at 97 % of the final core current.
+     - startup (pending: the whole-filter ramp stops at 52.8 µs)
+   * - R25
+     - At 125 °C the E-cell and expander references saturated, because their
+       collectors sat at an NMOS gate-source voltage.
+     - blocking
+     - Collector cascodes (R22) and an expander reference cascode on a
+       replica gate. Fast, code 0 gives -0.73 dB and code 15 167 MHz.
+     - gain, fc_low and fc_high at fast

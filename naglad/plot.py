@@ -20,7 +20,9 @@ def main(argv):
     print(f"reading {argv[1]}")
     data = read_raw(argv[1])
     frequency = np.real(data["frequency"])
-    response = data["h"]
+    response = next((value for key, value in data.items() if key in ("h", "v(h)", "i(h)")), None)
+    if response is None:
+        sys.exit(f"no vector h in {argv[1]}")
     fc = cutoff(frequency, response, reference_hz=1e6)
 
     # draw magnitude and delay on one frequency axis
