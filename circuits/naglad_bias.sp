@@ -28,7 +28,7 @@ xcn vn vss cap_cmim w=82u l=82u
 * quiet follower of the level chain
 .subckt naglad_bias_follower out gate vnf vdd vss
 * replica density, 2.63 times xrep's width for 41.25 uA
-xm vdd gate out vss sg13_hv_nmos w=25.5u l=2u ng=2 as=7p ad=7p ps=30u pd=30u
+xm vdd gate out vss sg13_hv_nmos w=52.5u l=1u ng=4 as=14p ad=14p ps=60u pd=60u
 xb out vnf vss naglad_nsrc
 * 20 pF
 xc out vss cap_cmim w=115u l=115u
@@ -102,7 +102,7 @@ xtk vbe vss vdd vdd sg13_hv_pmos w=0.5u l=40u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xr1 vbe sr vss rppd w=0.5u l=60u
 * replica at the r0 follower's density, source at the r0 level
 * wide and short, so the chain leaves the reference output its headroom at 3.0 V
-xrep gr0 gr0 sr vss sg13_hv_nmos w=9.7u l=2u as=5.3p ad=5.3p ps=20.4u pd=20.4u
+xrep gr0 gr0 sr vss sg13_hv_nmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=24u pd=24u
 * 40 pF at the replica, about 100 kHz against the chain, filters the chain's noise
 xcf gr0 vss cap_cmim w=163u l=163u
 * 0.42 V collector shift, 27 kohm
@@ -112,7 +112,7 @@ xclv ilvl vss cap_cmim w=82u l=82u
 * r0 follower
 * 660 uA from sixteen fixed sinks keeps it at the replica's density at every temperature.
 * 42 times xrep, wide and in many fingers for low thermal, flicker and gate-resistance noise
-xfol vdd gr0 r0 vss sg13_hv_nmos w=400u l=2u ng=40 as=78p ad=78p ps=428u pd=428u
+xfol vdd gr0 r0 vss sg13_hv_nmos w=840u l=1u ng=60 as=160p ad=160p ps=900u pd=900u
 xs01 r0 vnf vss naglad_nsrc
 xs02 r0 vnf vss naglad_nsrc
 xs03 r0 vnf vss naglad_nsrc

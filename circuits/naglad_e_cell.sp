@@ -16,7 +16,7 @@ xqs2 x b d vss npn13G2 Nx=8
 * It holds the reference near vcr - VGS whatever the loop node does, which
 * would otherwise saturate it when hot and overstress it when cold.
 * wide, so its VGS stays low up to Io(15)
-xmc k vcr c vss sg13_hv_nmos w=40u l=0.45u ng=2 as=11p ad=11p ps=45u pd=45u
+xmc k vcr c vss sg13_hv_nmos w=80u l=0.45u ng=4 as=22p ad=22p ps=90u pd=90u
 
 * Io into the loop node
 xp1 k vpu vdd naglad_psrc
