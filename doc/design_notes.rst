@@ -66,19 +66,33 @@ A DC sweep of an ideal gate source from 1.57 V to 2.09 V did converge, so the
 failure is in Newton's path through the weak line, not in the circuit's
 solution. The cascode gates now sit on the collector rail vcr. With a 20 µm
 cascode the references saturated at code 15 (VCE 0.08 V at tt and 0.04 V at
-fast, gain -3.4 dB and -32 dB), and a 40 µm cascode holds them out of
-saturation (tt code 15: 134.9 MHz, -0.17 dB). An 80 µm cascode again stopped
-convergence at tt. This sensitivity is why naglad_operating_point_slow is
-pending.
+fast, gain -3.4 dB and -32 dB). With the first level chain an 80 µm cascode
+stopped convergence at tt and a 40 µm one converged, which showed how narrow
+the convergence was before the chain was lowered (next entry).
 
-Slow corner has no operating point
+Slow corner had no operating point
 ----------------------------------
 
-At ss, wcs, 3.0 V and -40 °C, every whole-filter run tried (codes 0 and 8)
-fails gmin and source stepping and falls back to the transient operating
-point after about 7 minutes. The bias block alone converges there (r0 at
-1.14 V, vcr 0.43 V above it). The mechanism was not isolated in this
-revision.
+At ss, wcs, 3.0 V and -40 °C every whole-filter run fell back to the
+transient operating point after about 7 minutes, and so did tt at 3.0 V and
+tt at -40 °C, while ss and wcs at 27 °C and 3.3 V converged. DC sweeps of vdd
+from 3.3 V to 2.9 V and of the temperature from 27 °C to -45 °C, continued
+from the converged tt point, went through smoothly, so a solution existed
+and Newton did not find it from zero. Along the vdd sweep r0 fell 74 mV,
+because the level chain's top (ilvl, 2.63 V at 3.0 V) left the reference's
+cascoded output cell too little headroom. The chain's replica and the r0
+follower were long (2 µm) hv NMOS with a 1.15 V gate-source drop. A 20 µm by
+1 µm replica with an 840 µm by 1 µm follower, and the quiet followers scaled
+alike, lowered the chain by about 0.15 V. After that every whole-filter run
+tried converged from zero by gmin stepping: tt, slow and fast at codes 0, 8
+and 15, and boost code 3 at code 8.
+
+With the lower chain the collector rail also came down, and the E-cell
+references saturated again at code 15 (VCE 0.07 to 0.09 V, gain -2.6 dB at
+tt and -11 dB at fast). 80 µm cascodes hold them at 0.23 V at tt, code 15,
+and the gain there is -0.39 dB. A 32 kΩ shift with a 1200 µm rail follower
+raised them further but stopped convergence at slow, and an npn cascode on
+the rail stopped convergence everywhere, so neither was kept.
 
 Supply ramp stops near 1.7 V
 ----------------------------
@@ -89,8 +103,13 @@ xout.xrq3, then xref.xq1 with self-heating off, then xbias.xqa. At that
 moment xqa carried only gate leakage, because the reference output was still
 off. Single-emitter HBTs were made Nx = 2 and xqa got a sub-microampere
 trickle, after which the same stop moved to xlc.xqin1 at the same instant.
-The reference alone starts cleanly in its block testbench, so the stop comes
-from the rest of the filter during its turn-on.
+The reference alone starts cleanly in its block testbench. At the stop the
+input loop's setpoint vset is still near 0.1 V, because the level chain comes
+up last, so the loop has pulled iin and the bench's 100 nF coupling capacitor
+down to 0.28 V with the input HBT saturated, and iin is then rising at
+0.3 V/µs. With a 100 fF coupling capacitor (a diagnostic run only) the ramp
+passes this point. The fix belongs in the start-up order of the input loop
+and is not made yet.
 
 Noise band and contributors
 ---------------------------
