@@ -1,6 +1,7 @@
 Naglad loops bench
 .include circuits/naglad_top.sp
-.param boost=0 vdd_start={vdd} ramp_time=1n
+* the loop rows name no code: mid code
+.param code=8 boost=0 vdd_start={vdd} ramp_time=1n
 .param ref_v=0 ref_i=0 in_v=0 in_i=0 ep_v=0 ep_i=0
 .include benches/naglad_parts.inc
 

@@ -1,6 +1,7 @@
 Naglad startup bench
 .include circuits/naglad_top.sp
-.param boost=0 vdd_start=0 ramp_time=100u
+* the startup row names no code: mid code
+.param code=8 boost=0 vdd_start=0 ramp_time=100u
 .include benches/naglad_bench.inc
 
 isig 0 src dc 0

@@ -25,14 +25,20 @@ xdn vn vn vss naglad_nsrc
 xcn vn vss cap_cmim w=82u l=82u
 .ends naglad_bias_pair
 
-* quiet follower of the level chain
-.subckt naglad_bias_follower out gate vnf vdd vss
-* replica density, 2.63 times xrep's width for 41.25 uA
-xm vdd gate out vss sg13_hv_nmos w=52.5u l=1u ng=4 as=14p ad=14p ps=60u pd=60u
-xb out vnf vss naglad_nsrc
-* 20 pF
-xc out vss cap_cmim w=115u l=115u
-.ends naglad_bias_follower
+* quiet level above r0
+* One fixed unit into a resistor to r0 puts the line I_fix*R above r0 by
+* construction, the same PTAT drop as the collector shift on xrsh, so the line
+* can never sit below r0 and the log nodes, not even while the supply ramps. A
+* follower from the level chain did: its 41 uA sink held it 0.6 V under the
+* chain while the chain current was still small.
+.subckt naglad_bias_level out r0 vpf vdd vss
+xp out vpf vdd naglad_psrc
+* 9.7 kohm, 0.40 V at 41.25 uA, the collector level's height above r0
+xr out r0 vss rppd w=0.5u l=18.6u
+* 20 pF across the resistor, near 0.8 MHz: the line follows r0 at every
+* frequency and carries the unit's noise only below the corner
+xc out r0 cap_cmim w=115u l=115u
+.ends naglad_bias_level
 
 .subckt naglad_bias vdd vss vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset
 
@@ -140,10 +146,10 @@ xb1 vcr vnf vss naglad_nsrc
 xb2 vcr vnf vss naglad_nsrc
 xcvcr vcr vss cap_cmim w=82u l=82u
 
-* input setpoint, a quiet copy of the collector level
-xset vset ilvl vnf vdd vss naglad_bias_follower
-
-xcg vcg ilvl vnf vdd vss naglad_bias_follower
+* input setpoint and the expander's cascode-gate level, each a quiet copy of
+* the collector level that no signal current reaches
+xset vset r0 vpf vdd vss naglad_bias_level
+xcg vcg r0 vpf vdd vss naglad_bias_level
 
 * wire load
 cw1 vpu vdd 30f

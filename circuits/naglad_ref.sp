@@ -106,10 +106,10 @@ xbp byp det vdd vdd sg13_hv_pmos w=1u l=10u as=0.55p ad=0.55p ps=3.1u pd=3.1u
 xrf vp vpo vdd rhigh w=0.5u l=3000u
 xcf vpo vdd cap_cmim w=163u l=163u
 * The bypass shorts the filter until det releases it, and is off in normal operation.
-* The NMOS side conducts at any supply, since its gate drive is the core's own source-gate voltage.
+* An NMOS switch alone: its gate drive is the core's own source-gate voltage. A PMOS
+* switch beside it, gated by det, stopped the whole filter's operating point (design notes).
 * 2u wide charges the 40 pF within about 1 us during start-up.
 xsn vpo byp vp vss sg13_hv_nmos w=2u l=1u as=1.1p ad=1.1p ps=5.1u pd=5.1u
-*xsp vpo det vp vdd sg13_hv_pmos w=2u l=1u as=1.1p ad=1.1p ps=5.1u pd=5.1u
 
 * cascoded outputs
 xo1 idac vpo vc vdd naglad_ref_pcell
