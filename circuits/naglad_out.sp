@@ -98,12 +98,16 @@ xcg cascode_gate vss cap_cmim w=30u l=30u
 
 * isum clamp
 * The main device is 12 replicas wide, so it sinks about 500 uA at isum = vcr
-* and a 300 uA tap reversal below that. Both bodies sit on vdd, because
-* the body effect shuts the clamp off at the normal isum level. With the body
-* on its source it leaked 3 to 15 uA into iout at 125 C.
-xmkr clamp_gate clamp_gate vcr vdd sg13_hv_pmos w=20u l=0.5u as=11p ad=11p ps=41.1u pd=41.1u
+* and a 300 uA tap reversal below that. Both bodies sit on vcr: at isum = vcr
+* the two devices match, and at the normal isum level the main device's body
+* is 0.8 V above its source, which shuts it off. With the body on its source
+* it leaked 3 to 15 uA into iout at 125 C. With both bodies on vdd, the
+* replica needed more than vcr of gate drive at 3.6 V and -40 C, so
+* clamp_gate sat at 0.05 V with its sink in triode, and the whole filter
+* reached no operating point at slow, 3.6 V, code 0, boost code 3.
+xmkr clamp_gate clamp_gate vcr vcr sg13_hv_pmos w=20u l=0.5u as=11p ad=11p ps=41.1u pd=41.1u
 xkr clamp_gate vnf vss naglad_nsrc
-xmk vss clamp_gate isum vdd sg13_hv_pmos w=240u l=0.5u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u
+xmk vss clamp_gate isum vcr sg13_hv_pmos w=240u l=0.5u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u
 
 * wire load
 cw_eo eo vss 5f

@@ -103,13 +103,136 @@ xout.xrq3, then xref.xq1 with self-heating off, then xbias.xqa. At that
 moment xqa carried only gate leakage, because the reference output was still
 off. Single-emitter HBTs were made Nx = 2 and xqa got a sub-microampere
 trickle, after which the same stop moved to xlc.xqin1 at the same instant.
-The reference alone starts cleanly in its block testbench. At the stop the
-input loop's setpoint vset is still near 0.1 V, because the level chain comes
-up last, so the loop has pulled iin and the bench's 100 nF coupling capacitor
-down to 0.28 V with the input HBT saturated, and iin is then rising at
-0.3 V/µs. With a 100 fF coupling capacitor (a diagnostic run only) the ramp
-passes this point. The fix belongs in the start-up order of the input loop
-and is not made yet.
+The reference alone starts cleanly in its block testbench.
+
+Second look, on hand decks of the startup bench at tt, code 8:
+
+* The input loop's setpoint vset and the expander's cascode-gate level vcg
+  were followers of the level chain whose 41 µA sinks held them up to 0.6 V
+  under the chain while its current was still small: at 45 µs vset was
+  0.03 V with the input HBT's emitter at 0.44 V, so the loop drove the
+  input HBT into saturation and the bench's 20 kΩ source resistance pulled
+  iin down. Each line is now one fixed unit into 9.7 kΩ to r0 with 20 pF
+  across it (``naglad_bias_level``), so it can never sit below r0. This is
+  kept; the stop stayed at 52.8 µs.
+* The stop does not follow the supply level: with a 200 µs ramp the run
+  passes 120 µs (2.0 V), with a 50 µs ramp it stops at 20 µs (1.3 V). With
+  the trapezoidal method, with reltol = 1e-3 or with gmin = 1e-10 it stops
+  at 35 µs to 53 µs, and every one of these runs names xout.xrq3. With the
+  step limited to 5 ns it passes 53 µs and stops at 69.4 µs, again in
+  xout.xrq3. These runs are diagnostics only; the bench keeps its own
+  settings.
+* At the stop the input node floats up through the source's 20 kΩ (0.45 V
+  to 1.0 V within 0.6 µs) while the input amplifier's tail turns on from
+  0 V, and the reference's output gate line lags its core by 0.16 V,
+  because the NMOS bypass switch has only about 1 V of gate drive at
+  1.74 V. Every block therefore runs near 18 % of its current at that
+  moment, and xrq3 (the cascode-gate replica follower) carries almost
+  nothing, since its two sinks have no headroom. A 0.6 µA rhigh trickle on
+  the replica node did not move the stop and was not kept.
+
+Not fixed. The next step is a bypass that conducts fully from a low supply
+and a start-up order that brings the level chain up with the reference,
+so no follower waits at zero current.
+
+E-cell references at code 15 near saturation
+--------------------------------------------
+
+At code 15 the E-cell references sit at VCE 0.16 V at tt, 0.12 V at slow and
+0.16 V at fast, with 0.5 V to 0.7 V forward on the base-collector junction
+(operating points of hand decks). The cascode on the collector rail drops
+one body-affected VGS, 0.84 V at code 0 and 0.95 V at code 15, and the rail
+itself sags 0.12 V from code 0 to code 15 under the ladder's collector
+current. At 125 °C the junction then conducts, which is the likely cause of
+the group-delay variation at fast, code 15 (8.8 % before the vset change and
+9.6 % after it, ``signoff sim`` ac runs). Three gate lines off the rail were
+tried, each feeding only the six cascode gates: r0 + 0.49 V from a fixed
+unit and 11.9 kΩ, vcr + 0.2 V from a unit and 4.9 kΩ, and vset itself. With
+each the whole filter reached no operating point at tt, code 0 and at fast,
+code 15 (dynamic and true gmin stepping and source stepping failed), the same
+failure as the earlier vcc line. The cascode gates stay on vcr, and
+gd_variation at fast stays pending. The expander's cascode-gate level moves
+it little: vcg at 0.33 V, 0.40 V and 0.52 V above r0 (at 27 °C) gives 9.73 %,
+9.58 % and 9.35 % at fast, code 15 (``signoff sim`` ac runs), so vcg stays at
+0.40 V, level with the collector rail.
+
+Ladder capacitors at 80 % and 120 %
+-----------------------------------
+
+Each ladder capacitor in turn (the state capacitors of C1, L2, C3, L4, C5,
+L6 and C7, called C1 to C7 below) was moved to 80 % and to 120 % of its value
+by an ideal capacitor in parallel (``benches/ladder_stability.cir``,
+``signoff sim signoff/naglad.toml ladder_stability --corner tt --samples 0
+--at cnode=1,2,3,4,5,6,7 --at cfrac=-0.2,0.2``, schematic, tt, code 8, an
+80 µA step, 75.5 µA at the output). Every run reached its operating point
+without the transient fallback (the bench script checks it) and settled: the peak-to-peak ripple from 800 ns to 1 µs is
+0.011 % of the step in every run, the same in all fourteen, so no run
+oscillates. The overshoot is the peak over the final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - overshoot at 80 %
+     - overshoot at 120 %
+     - late ripple (80 % / 120 %)
+   * - C1
+     - 0.22 %
+     - 0.46 %
+     - 0.010 % / 0.010 %
+   * - C2
+     - 1.07 %
+     - 1.08 %
+     - 0.010 % / 0.010 %
+   * - C3
+     - 1.45 %
+     - 1.24 %
+     - 0.010 % / 0.010 %
+   * - C4
+     - 1.77 %
+     - 1.97 %
+     - 0.010 % / 0.011 %
+   * - C5
+     - 1.86 %
+     - 2.55 %
+     - 0.010 % / 0.011 %
+   * - C6
+     - 0.28 %
+     - 1.63 %
+     - 0.010 % / 0.011 %
+   * - C7
+     - 4.01 %
+     - 0.03 %
+     - 0.011 % / 0.011 %
+
+isum clamp stopped the operating point at slow and 3.6 V
+--------------------------------------------------------
+
+In the CI run the vce bench at slow (ss, wcs, -40 °C, 3.6 V) reached no
+operating point at code 0, boost code 3: dynamic and true gmin stepping,
+source stepping and the transient fallback all failed. A vdd sweep from the
+converged point at 3.0 V went smoothly to 3.6 V and showed the isum clamp's
+gate at 0.05 V: both clamp PMOS had their bodies on vdd, so at 3.6 V and
+-40 °C the replica needed more gate drive than vcr gives, and its sink sat in
+triode. Without the clamp the same hand deck converged. Both bodies now sit
+on vcr: the two devices still match at isum = vcr, where the clamp acts, and
+at the normal isum level the main device's body is 0.5 V to 0.8 V above its
+source. The same deck then converged (clamp gate 0.63 V), and so did fast,
+codes 0 and 15. The clamp now leaks 2.1 µA into iout at fast, code 15,
+boost code 3 (568.8 µA against 566.7 µA without the clamp), a 0.4 % shift of
+the output DC. The vce bench at slow then ran all six cases (``signoff sim``
+vce run).
+
+Fast and -40 °C had no operating point
+--------------------------------------
+
+The fc_low and fc_high rows run fast (ff, bcs, 3.6 V) at -40 °C as well. Ten
+of twelve mismatch samples there reached no operating point within the
+bench's four minutes. The nominal circuit at ff, bcs and -40 °C converges at
+3.3 V and not at 3.6 V, and a vdd sweep from 3.3 V to 3.6 V is smooth, so a
+solution exists that Newton does not find from zero. Removing the isum
+clamp, removing the tap cell and pinning the settling detector each left it
+unconverged (hand decks at code 0). Not fixed; listed in ``signoff/pending``.
 
 Noise band and contributors
 ---------------------------

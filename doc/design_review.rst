@@ -25,7 +25,7 @@ Findings on the plan
      - blocking
      - Every bias line passes an rppd and cap_cmim lowpass below 200 kHz,
        and bias noise has its own budget line (1 × 2qIo).
-     - noise bench (dynamic_range, pending) and its list of the five
+     - noise bench (dynamic_range) and its list of the five
        largest contributors
    * - R2
      - The output-noise count of 11 × 2qIo was too low. Counted per device
@@ -34,7 +34,7 @@ Findings on the plan
      - Each node's level shift is shared by the cells that read it, bias
        sources are degenerated, and a larger C_u or a geometric DAC law is
        the next lever.
-     - dynamic_range at every corner (pending)
+     - dynamic_range at every corner (47.4 dB worst, at slow)
    * - R3
      - Signal-path hv PMOS mirrors put a pole near 3 to 12 fc and raise fc
        by up to 15 %.
@@ -50,7 +50,7 @@ Findings on the plan
      - serious
      - The expander and all taps sum at the source of one hv NMOS output
        cascode near 1 V. Only its drain faces iout.
-     - boost_max and vce_max with 2 kΩ to vdd (pending)
+     - boost_max and vce_max with 2 kΩ to vdd
    * - R5
      - A plain input diode is 160 Ω at code 8 and swings 105 to 314 Ω, so a
        1 kΩ source gives -1.31 dB and 1.57 % THD.
@@ -113,7 +113,8 @@ Cases from the second review
      - A clamp on the summing node takes the excess mirror current to vss
        and holds the node below 1.4 V. The vce bench must run boost codes 0
        and 3 and this square wave at code 0.
-     - naglad_vce_boost (pending)
+     - vce_max: the vce bench runs boost codes 0 and 3 and this square
+       wave at code 0
    * - S2
      - Swapping the weights of fc_code[0] and fc_code[2] leaves codes 0, 8
        and 15 correct, which are the only codes any row uses, while code 1
@@ -165,55 +166,57 @@ again means that the covering row is listed in ``signoff/pending``.
        through a replica chain on the filtered r0 gate and the 100 kΩ line
        filters collapsed the lines under gmin stepping.
      - blocking
-     - The input loop takes its setpoint from vset, a follower that carries
-       no signal current. vpu is the DAC's own cascoded diode, vnu and vnf
-       are one mirror from it and from vpf, every line is filtered by a
-       capacitor at its diode node, and the collector rail and vset are
-       followers on the r0 level chain. The guess and its generator are
-       removed.
-     - every bench gives its figure at tt and fast from the circuit; at
-       slow no operating point is reached (pending)
+     - The input loop takes its setpoint from vset, which carries no signal
+       current: one fixed unit into 9.7 kΩ above r0, so it is tied to r0 by
+       construction and never sits below it, even during a supply ramp. vpu
+       is the DAC's own cascoded diode, vnu and vnf are one mirror from it
+       and from vpf, every line is filtered by a capacitor at its diode
+       node, and the collector rail is a follower on the r0 level chain.
+       The guess and its generator are removed.
+     - every bench at tt, slow and fast in CI, whose scripts fail on the
+       transient fallback; mismatch samples that still fall back are
+       listed in ``signoff/pending``
    * - R12
      - The input loop's 21 MHz compensation zero left a pole-zero doublet and
        1.7 % of step overshoot against 0.06 % with a flat compressor.
      - serious
      - The input loop is loaded resistively into a replica of the up-shift
-       diode, with no RC zero. Step overshoot at code 8 is now 0.009 %.
+       diode, with no RC zero. Step overshoot at code 8 is now 0.12 %.
      - step_tt; in_loop_pm
    * - R13
      - The E cell drove its sink device straight from the reference
        collector, which added group delay and raised fc by 3 %.
      - serious
      - An npn follower drives the loop device's gate.
-     - gd_variation at codes 8 and 15 (pending at slow)
+     - gd_variation at codes 8 and 15 (pending at fast, code 15)
    * - R14
      - The expander pair was twelve times the input HBT's size, so the input's
        re·I distortion was not cancelled (0.90 % THD at tt).
      - serious
      - The input HBT and both expander devices are Nx = 24 at 330 µA.
-       THD at tt, code 8 is 0.21 %.
-     - thd at every corner (pending at slow)
+       THD at code 8 is 0.22 % at tt, 0.18 % at slow and 0.40 % at fast.
+     - thd at every corner (pending under mismatch)
    * - R15
      - The reference amplifier's noise passed the 160 kHz line filters and
        reached iout through I_out0.
      - serious
      - The reference's output gate line has a 9.7 MΩ rhigh and 40 pF filter
        near 400 Hz, outside its loop, with a start-up bypass.
-     - dynamic_range (48.2 dB at tt; pending at slow)
+     - dynamic_range (48.3 dB at tt, 47.4 dB at slow)
    * - R16
      - The up-shift diodes at Io/4 and C_u = 11.5 pF left no margin on
        dynamic range.
      - serious
      - Up-shift diodes carry Io at the followers' density, and every current
        and capacitance is doubled (C_u = 23 pF, I_in0 = I_out0 = 330 µA).
-       Power at code 8, boost 3 is 37.8 mW.
+       Power at code 8, boost 3 is 37.5 mW.
      - dynamic_range, power
    * - R17
      - At boost code 0 the tap reference saturated and its gate line floated.
      - serious
      - The tap reference sits under a collector cascode with a loop follower,
        and a long PMOS holds vpk near vdd when the DAC leaves it open.
-     - vce_max at boost 0 and 3, boost_max (5.78 dB at tt)
+     - vce_max at boost 0 and 3, boost_max (6.06 dB at tt, code 8)
    * - R18
      - A bench printed figures of a dead circuit after ngspice's transient
        fallback.
@@ -241,9 +244,10 @@ again means that the covering row is listed in ``signoff/pending``.
      - C5 sized as C1 drove the first cut into a limit cycle.
      - serious
      - R11 and R13. The same fault now settles with 3.6 % overshoot and is
-       caught by gd_variation. The fourteen 80 % and 120 % capacitor runs
-       have not been run.
-     - planted fault; naglad_ladder_stability (pending)
+       caught by gd_variation. The fourteen runs with each ladder capacitor
+       at 80 % and 120 % all settle (design notes).
+     - planted fault; ``benches/ladder_stability.cir`` (a design record,
+       not a row)
    * - R22
      - With the loop follower, the E-cell reference sees VGS + 2 VBE - r0,
        up to 1.59 V at slow and code 15.
@@ -251,12 +255,12 @@ again means that the covering row is listed in ``signoff/pending``.
      - Every E-cell and tap reference has its own hv NMOS collector cascode.
        Its gate is the collector rail, because a separate high-impedance
        gate line stopped the whole filter from converging (design notes).
-     - vce_max (pending)
+     - vce_max
    * - R23
      - The expander pair's base-resistance noise was missing from the budget.
      - minor
      - Nx = 24 keeps each device at 0.13 × 2qIo.
-     - dynamic_range_stretch (48.2 dB at tt, not met)
+     - dynamic_range_stretch (47.4 dB at slow, not met; a stretch row)
    * - R24
      - A bypass driven by the start-up detector released the reference
        filter early.
@@ -268,5 +272,7 @@ again means that the covering row is listed in ``signoff/pending``.
        collectors sat at an NMOS gate-source voltage.
      - blocking
      - Collector cascodes (R22) and an expander reference cascode on a
-       replica gate. Fast, code 0 gives -0.73 dB and code 15 167 MHz.
+       replica gate. At code 15 the E-cell references still sit at VCE
+       0.12 V to 0.16 V at every corner, and at 125 °C this spoils the
+       group delay (design notes).
      - gain, fc_low and fc_high at fast

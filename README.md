@@ -18,36 +18,41 @@ feedforward tap that leaves the group delay flat.
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet). The tt column at
-code 8 comes from one run each of
-`signoff sim signoff/naglad.toml BENCH --corner tt --at code=8 --samples 0`.
-The other tt and fast figures come from hand-written whole-filter decks run
-while designing (operating point and a 50-points-a-decade ac sweep), before
-the last two changes to the bias chain, and are marked "dev". At the slow
-corner the whole filter reaches no operating point of its own, so no row has
-a figure there. `signoff/pending` lists every open row with its reason.
+Every figure is from the schematic (no layout is drawn yet), from the
+clean-clone CI run (`signoff run signoff/naglad.toml`, 8 cores, 45 minutes of
+simulation) of the revision just before the isum clamp's bodies moved from vdd
+to vcr. That change lets slow reach its operating point at 3.6 V, code 0,
+boost code 3, and moves the output DC at fast by about 2 µA; the rows below
+are otherwise unchanged by it. Nominal means the corner without mismatch
+samples; tt is 27 °C and 3.3 V, slow is ss and wcs at −40 °C and 3.0 V, fast
+is ff and bcs at 125 °C and 3.6 V. `signoff/pending` lists every open row
+with its reason.
 
-| row | limit | tt | fast | slow |
+| row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| fc_low (code 0) | ≤ 30 MHz | 21.8 MHz (dev) | 26.7 MHz (dev) | no operating point |
-| cutoff, code 8 | | 82.9 MHz | 101.6 MHz (dev) | no operating point |
-| fc_high (code 15) | ≥ 100 MHz | 134.9 MHz (dev) | not run on this revision | no operating point |
-| gain (1 MHz, code 8) | ±1 dB | −0.26 dB | +0.13 dB (dev) | no operating point |
-| gain, code 0 / code 15 | | −0.93 / −0.17 dB (dev) | −0.73 dB / not run (dev) | no operating point |
-| gd_variation (code 8) | ≤ 8 % | 7.12 % | not run | no operating point |
-| step_tt overshoot (code 8) | ≤ 5 % | 0.009 % | | |
-| thd (5 MHz, m = 0.5, code 8) | ≤ 1 % | 0.21 % | not run | no operating point |
-| dynamic_range (code 8) | ≥ 45 dB | 48.2 dB | not run | no operating point |
-| boost_max (code 8) | 6 ± 1.5 dB | 5.78 dB | not run | no operating point |
-| power (code 8, boost 3) | ≤ 50 mW | 37.8 mW | | |
-| ref_loop_pm | ≥ 45° | 85.1° | not run | no operating point |
-| in_loop_pm | ≥ 45° | 57.2° | not run | no operating point |
-| ep_loop_pm | ≥ 45° | 69.2° | not run | no operating point |
-| startup (100 µs ramp) | 0.9 to 1.1 | no figure: the ramp stops at 52.8 µs | | |
+| cutoff, code 0 (fc_low) | ≤ 30 MHz | 21.3 MHz | 17.5 MHz | 26.0 MHz |
+| cutoff, code 8 | | 84.4 MHz | 69.4 MHz | 103.0 MHz |
+| cutoff, code 15 (fc_high) | ≥ 100 MHz | 135.7 MHz | 111.2 MHz | 164.0 MHz |
+| gain at 1 MHz, code 8 | ±1 dB | −0.44 dB | −0.56 dB | −0.13 dB |
+| gain at 1 MHz, codes 0 / 15 | | −1.04 / −0.48 dB | −1.11 / −0.71 dB | −0.87 / −0.33 dB |
+| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.55 / 5.28 / 5.80 % | 4.62 / 4.74 / 5.19 % | 4.32 / 6.17 / **9.58 %** |
+| step_tt overshoot, code 8 | ≤ 5 % | 0.12 % | | |
+| thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.22 % | 0.18 % | 0.40 % |
+| dynamic_range, code 8 | ≥ 45 dB | 48.3 dB | 47.4 dB | 49.3 dB |
+| boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.27 / 6.06 / 6.10 dB | 6.23 / 6.04 / 6.04 dB | 6.39 / 6.56 / 5.64 dB |
+| vce_max at 3.6 V | ≤ 1.5 V | 1.30 V | 1.28 V (after the clamp change, `signoff sim` vce run) | 1.498 V (after the clamp change, `signoff sim` vce run; 2 mV of margin) |
+| power, code 8, boost 3 | ≤ 50 mW | 37.5 mW | | |
+| ref_loop_pm | ≥ 45° | 85.1° | 84.8° | 90.3° |
+| in_loop_pm | ≥ 45° | 57.0° | 56.9° | 57.9° |
+| ep_loop_pm | ≥ 45° | 69.0° | 70.3° | 68.5° |
+| startup, 100 µs ramp | 0.9 to 1.1 | no figure: the ramp transient stops at 52.8 µs | | |
 
-The last clean-clone CI run and its duration are given in the closing notes
-of the work that landed it; `signoff run signoff/naglad.toml` runs every row
-at every corner with its mismatch samples.
+Under mismatch (12 fixed-seed samples, at −40 °C and 125 °C for the cutoff
+rows) the filter does not hold: the gain spreads from −3.9 dB to +5.6 dB,
+the cutoff at code 15 from 62 MHz to 192 MHz at tt, one thd sample at fast
+reads 21 %, and at fast and −40 °C ten of twelve samples reach no operating
+point. At slow and 125 °C the cutoff at code 15 collapses to about 48 MHz in
+every sample. These are open and listed in `signoff/pending`.
 
 ## Tools
 
@@ -78,15 +83,16 @@ the Python packages pinned in `requirements.txt`) and calls `make test`.
 |---|---|---|
 | vdd, vss | 3.0 to 3.6 V | analog supply |
 | vddd | 1.08 to 1.32 V | code pin level |
-| iin | regulated at vset (1.57 V at tt), below 20 Ω at low frequency (block testbench: 9 Ω at 1 MHz, 43 Ω at 20 MHz, code 8) | signal current from a DC-free source, peak below I_in0 |
+| iin | regulated at vset (1.61 V at tt), below 20 Ω at low frequency (block testbench: 9 Ω at 1 MHz, 43 Ω at 20 MHz, code 8) | signal current from a DC-free source, peak below I_in0 |
 | iout | hv NMOS drain, 1.5 V to vdd | I_out0 plus signal, sunk from the load |
 | fc_code[3:0] (fc0 to fc3) | vddd logic | cutoff code, Io = 31.4 µA × (2.5 + code) at 27 °C |
 | boost_code[1:0] (b0, b1) | vddd logic | boost ratio k = code/3 |
 
 I_in0 and I_out0 are PTAT, 330 µA by design at 27 °C. The bench probe reads
-I_in0 = 338.5 µA at tt, and the output DC at code 8 is 328 µA at tt and 509 µA
-at fast (dev runs). Their values at the slow corner, and so the minimum over
-corners, are not measured yet, because the slow corner has no operating point.
+I_in0 = 338.5 µA at tt, 239.0 µA at slow and 494.8 µA at fast (CI run above).
+The output DC at code 8, boost code 0 is 323.8 µA at tt, 225.5 µA at slow and
+492.9 µA at fast (hand-written operating-point decks of the current circuit),
+so I_in0 and I_out0 range from about 225 µA to 495 µA over the corners.
 
 ## Notes on the benches
 
