@@ -234,6 +234,31 @@ solution exists that Newton does not find from zero. Removing the isum
 clamp, removing the tap cell and pinning the settling detector each left it
 unconverged (hand decks at code 0). Not fixed; listed in ``signoff/pending``.
 
+Slow corner collapses at 125 °C, code 15
+----------------------------------------
+
+The fc_high row runs slow (ss, wcs, 3.0 V) at 125 °C too, and there every
+sample gave 45 MHz to 51 MHz. A hand operating point of the nominal circuit
+shows vpu at 0.61 V: the code lines' unit PMOS (4 µm by 1 µm with its rppd)
+carries Io(15)/8, about 91 µA at 125 °C, and in ss at 125 °C needs about
+2.4 V of gate drive for it, so the DAC diode and every unit on vpu run out
+of headroom, the E-cell references saturate (VCE 0.02 V) and the output DC
+halves (113 µA). At -40 °C vpu sits at 1.26 V. Not fixed: the unit source
+needs a larger width for the code lines.
+
+Mismatch samples move the ladder's DC levels
+--------------------------------------------
+
+In the CI run 28 of 36 gain samples fall outside ±1 dB. Hand operating points
+of tt, sample 3 (+5.1 dB) and slow, sample 11 (-3.9 dB) against nominal show
+the ladder nodes drifting from r0 by +1.9, +6.8, +7.5, +14.7, +13.8, +16.3
+and +13.3 mV (x1 to x7) in the first and by +0.5 to -9.1 mV in the second,
+with the larger steps at the L nodes, against at most 1.2 mV nominal. The
+output DC follows (731 µA against 324 µA nominal, and 140 µA against
+226 µA), and the filter's gain is proportional to it, so the gain spread is
+the spread of the output DC. Which mismatch the ladder accumulates, and why
+it is not restored at each node, is not isolated yet.
+
 Noise band and contributors
 ---------------------------
 
