@@ -35,7 +35,7 @@ with its reason.
 | cutoff, code 15 (fc_high) | ≥ 100 MHz | 135.7 MHz | 111.2 MHz | 164.0 MHz |
 | gain at 1 MHz, code 8 | ±1 dB | −0.44 dB | −0.56 dB | −0.13 dB |
 | gain at 1 MHz, codes 0 / 15 | | −1.04 / −0.48 dB | −1.11 / −0.71 dB | −0.87 / −0.33 dB |
-| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.55 / 5.28 / 5.80 % | 4.62 / 4.74 / 5.19 % | 4.32 / 6.17 / **9.58 %** |
+| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.55 / 5.28 / 5.80 % | 4.62 / 4.74 / 5.19 % | 4.32 / 6.17 / **9.58 %** (9.50 % after the clamp change, `signoff sim` ac run) |
 | step_tt overshoot, code 8 | ≤ 5 % | 0.12 % | | |
 | thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.22 % | 0.18 % | 0.40 % |
 | dynamic_range, code 8 | ≥ 45 dB | 48.3 dB | 47.4 dB | 49.3 dB |
