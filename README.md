@@ -19,40 +19,39 @@ feedforward tap that leaves the group delay flat.
 ## Results
 
 Every figure is from the schematic (no layout is drawn yet), from the
-clean-clone CI run (`signoff run signoff/naglad.toml`, 8 cores, 45 minutes of
-simulation) of the revision just before the isum clamp's bodies moved from vdd
-to vcr. That change lets slow reach its operating point at 3.6 V, code 0,
-boost code 3, and moves the output DC at fast by about 2 µA; the rows below
-are otherwise unchanged by it. Nominal means the corner without mismatch
-samples; tt is 27 °C and 3.3 V, slow is ss and wcs at −40 °C and 3.0 V, fast
-is ff and bcs at 125 °C and 3.6 V. `signoff/pending` lists every open row
-with its reason.
+clean-clone CI run of commit 292231f (`.ci/run` with an empty HOME; `signoff
+run signoff/naglad.toml` gave SIGNOFF OPEN, exit 0, in 41 minutes on 8
+cores). Nominal means the corner without mismatch samples; tt is 27 °C and
+3.3 V, slow is ss and wcs at −40 °C and 3.0 V, fast is ff and bcs at 125 °C
+and 3.6 V (vce_max runs every corner at 3.6 V). `signoff/pending` lists every
+open row with its reason.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | cutoff, code 0 (fc_low) | ≤ 30 MHz | 21.3 MHz | 17.5 MHz | 26.0 MHz |
-| cutoff, code 8 | | 84.4 MHz | 69.4 MHz | 103.0 MHz |
-| cutoff, code 15 (fc_high) | ≥ 100 MHz | 135.7 MHz | 111.2 MHz | 164.0 MHz |
+| cutoff, code 8 | | 84.5 MHz | 69.5 MHz | 103.2 MHz |
+| cutoff, code 15 (fc_high) | ≥ 100 MHz | 136.0 MHz | 111.4 MHz | 164.4 MHz |
 | gain at 1 MHz, code 8 | ±1 dB | −0.44 dB | −0.56 dB | −0.13 dB |
-| gain at 1 MHz, codes 0 / 15 | | −1.04 / −0.48 dB | −1.11 / −0.71 dB | −0.87 / −0.33 dB |
-| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.55 / 5.28 / 5.80 % | 4.62 / 4.74 / 5.19 % | 4.32 / 6.17 / **9.58 %** (9.50 % after the clamp change, `signoff sim` ac run) |
-| step_tt overshoot, code 8 | ≤ 5 % | 0.12 % | | |
+| gain at 1 MHz, codes 0 / 15 | | −1.04 / −0.48 dB | −1.11 / −0.72 dB | −0.87 / −0.33 dB |
+| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.55 / 5.21 / 5.63 % | 4.61 / 4.65 / 4.97 % | 4.31 / 6.12 / **9.50 %** |
+| step_tt overshoot, code 8 | ≤ 5 % | 0.13 % | | |
 | thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.22 % | 0.18 % | 0.40 % |
 | dynamic_range, code 8 | ≥ 45 dB | 48.3 dB | 47.4 dB | 49.3 dB |
-| boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.27 / 6.06 / 6.10 dB | 6.23 / 6.04 / 6.04 dB | 6.39 / 6.56 / 5.64 dB |
-| vce_max at 3.6 V | ≤ 1.5 V | 1.30 V | 1.28 V (after the clamp change, `signoff sim` vce run) | 1.498 V (after the clamp change, `signoff sim` vce run; 2 mV of margin) |
+| boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.27 / 6.07 / 6.12 dB | 6.23 / 6.05 / 6.06 dB | 6.39 / 6.57 / 5.63 dB |
+| vce_max at 3.6 V | ≤ 1.5 V | 1.30 V | 1.28 V | 1.498 V (2 mV of margin) |
 | power, code 8, boost 3 | ≤ 50 mW | 37.5 mW | | |
 | ref_loop_pm | ≥ 45° | 85.1° | 84.8° | 90.3° |
 | in_loop_pm | ≥ 45° | 57.0° | 56.9° | 57.9° |
 | ep_loop_pm | ≥ 45° | 69.0° | 70.3° | 68.5° |
-| startup, 100 µs ramp | 0.9 to 1.1 | no figure: the ramp transient stops at 52.8 µs | | |
+| startup, 100 µs ramp | 0.9 to 1.1 | no figure: the ramp transient stops at 52.7 µs | stops at 45.0 µs | stops at 68.3 µs |
 
 Under mismatch (12 fixed-seed samples, at −40 °C and 125 °C for the cutoff
 rows) the filter does not hold: the gain spreads from −3.9 dB to +5.6 dB,
-the cutoff at code 15 from 62 MHz to 192 MHz at tt, one thd sample at fast
+the cutoff at code 15 from 59 MHz to 192 MHz at tt, one thd sample at fast
 reads 21 %, and at fast and −40 °C ten of twelve samples reach no operating
-point. At slow and 125 °C the cutoff at code 15 collapses to about 48 MHz in
-every sample. These are open and listed in `signoff/pending`.
+point (and one sample at slow, −40 °C, code 15). At slow and 125 °C the cutoff
+at code 15 collapses to about 48 MHz in every sample. These are open and
+listed in `signoff/pending`.
 
 ## Tools
 
