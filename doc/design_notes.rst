@@ -131,9 +131,19 @@ Second look, on hand decks of the startup bench at tt, code 8:
   nothing, since its two sinks have no headroom. A 0.6 µA rhigh trickle on
   the replica node did not move the stop and was not kept.
 
+* From 40 µs to the stop every Enz-Punzenberger loop is railed: in each E
+  cell the loop node k sits 0.12 V under vdd (1.62 V at 52.7 µs), because the
+  loop follower's collector rail vcr is only 0.72 V, so the follower
+  saturates with both junctions about 0.9 V forward, its emitter follows vcr,
+  the loop device pulls d to 0 V and the reference HBT (base at the log node,
+  0.29 V) is off. The input compressor's and the expander's loop nodes are
+  pinned the same way. The rail is low because the level chain under it runs
+  on the starved reference output. A 31 kΩ pull-up from vdd on vcr raised it
+  by only 0.02 V there and did not move the stop (hand deck, not kept).
+
 Not fixed. The next step is a bypass that conducts fully from a low supply
-and a start-up order that brings the level chain up with the reference,
-so no follower waits at zero current.
+and a start-up order that brings the level chain and vcr up with the
+reference, so that no loop sits railed and no follower waits at zero current.
 
 E-cell references at code 15 near saturation
 --------------------------------------------
