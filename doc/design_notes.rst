@@ -266,8 +266,20 @@ and +13.3 mV (x1 to x7) in the first and by +0.5 to -9.1 mV in the second,
 with the larger steps at the L nodes, against at most 1.2 mV nominal. The
 output DC follows (731 µA against 324 µA nominal, and 140 µA against
 226 µA), and the filter's gain is proportional to it, so the gain spread is
-the spread of the output DC. Which mismatch the ladder accumulates, and why
-it is not restored at each node, is not isolated yet.
+the spread of the output DC.
+
+The same tt sample drawn with mismatch on one device family at a time
+(hand decks, seed 3, code 8) separates the cause: with MOS mismatch alone
+the ladder nodes stay within 0.3 mV of r0 and the output DC is 325.7 µA,
+with resistor mismatch alone within 1.9 mV (316.8 µA), and with HBT mismatch
+alone they move by up to 15 mV (235.6 µA). The kit's npn13G2 mismatch model
+draws the emitter area of each instance as agauss(1, 0.1, 1), a 10 % standard
+deviation whatever Nx is, so an Nx = 8 device matches no better than an
+Nx = 1 device and only the number of instances averages it: the E-cell
+reference and sink pairs (two instances each) carry about 1.8 mV of VBE
+spread each, and the ladder adds them up. The fix belongs in the cells:
+more, smaller instances where two devices must match, for the corners and
+mismatch work.
 
 Noise band and contributors
 ---------------------------

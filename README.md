@@ -50,8 +50,11 @@ rows) the filter does not hold: the gain spreads from −3.9 dB to +5.6 dB,
 the cutoff at code 15 from 59 MHz to 192 MHz at tt, one thd sample at fast
 reads 21 %, and at fast and −40 °C ten of twelve samples reach no operating
 point (and one sample at slow, −40 °C, code 15). At slow and 125 °C the cutoff
-at code 15 collapses to about 48 MHz in every sample. These are open and
-listed in `signoff/pending`.
+at code 15 collapses to about 48 MHz in every sample. The gain spread comes
+from HBT mismatch: the kit draws each npn13G2 instance's emitter area with a
+10 % deviation whatever its Nx, so matched pairs built from two large
+instances match poorly (design notes). These are open and listed in
+`signoff/pending`.
 
 ## Tools
 
