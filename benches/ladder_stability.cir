@@ -7,24 +7,26 @@ Naglad ladder stability bench
 * a sustained oscillation.
 .param code=8 boost=0 vdd_start={vdd} ramp_time=1n
 .param cnode=1 cfrac=0.2
+.param chosen={cnode} moved={cfrac}
 .include benches/naglad_bench.inc
 
-* cap_cmim: 1.5 fF/um2 of area and 40 aF/um of edge (kit model, typical)
-.param cu_area=1.5e-15 cu_edge=40e-18
-.param c1={cu_area*56.5*56.5 + cu_edge*4*56.5}
-.param c2={cu_area*87.6*87.6 + cu_edge*4*87.6}
-.param c3={cu_area*101*101 + cu_edge*4*101}
-.param c4={cu_area*107.4*107.4 + cu_edge*4*107.4}
-.param c5={cu_area*115.7*115.7 + cu_edge*4*115.7}
-.param c6={cu_area*127.9*127.9 + cu_edge*4*127.9}
-.param c7={16*(cu_area*46.55*46.55 + cu_edge*4*46.55)}
-cd1 xdut.xcore.x1 0 {cnode == 1 ? cfrac*c1 : 1e-18}
-cd2 xdut.xcore.xlad.x2 0 {cnode == 2 ? cfrac*c2 : 1e-18}
-cd3 xdut.xcore.xlad.x3 0 {cnode == 3 ? cfrac*c3 : 1e-18}
-cd4 xdut.xcore.xlad.x4 0 {cnode == 4 ? cfrac*c4 : 1e-18}
-cd5 xdut.xcore.xlad.x5 0 {cnode == 5 ? cfrac*c5 : 1e-18}
-cd6 xdut.xcore.xlad.x6 0 {cnode == 6 ? cfrac*c6 : 1e-18}
-cd7 xdut.xcore.x7 0 {cnode == 7 ? cfrac*c7 : 1e-18}
+* One parallel capacitor on each state node, zero but on the chosen one. Its
+* value is set after the operating point from the capacitance it sits beside,
+* read from the circuit, so the deck holds no copy of the ladder's sizes.
+.csparam f1={chosen == 1 ? moved : 0}
+.csparam f2={chosen == 2 ? moved : 0}
+.csparam f3={chosen == 3 ? moved : 0}
+.csparam f4={chosen == 4 ? moved : 0}
+.csparam f5={chosen == 5 ? moved : 0}
+.csparam f6={chosen == 6 ? moved : 0}
+.csparam f7={chosen == 7 ? moved : 0}
+cd1 xdut.xcore.x1 0 0
+cd2 xdut.xcore.xlad.x2 0 0
+cd3 xdut.xcore.xlad.x3 0 0
+cd4 xdut.xcore.xlad.x4 0 0
+cd5 xdut.xcore.xlad.x5 0 0
+cd6 xdut.xcore.xlad.x6 0 0
+cd7 xdut.xcore.x7 0 0
 
 * 80 uA step, a quarter of I_in0, 1 ns edge
 isig 0 src dc 0 pwl(0 0 40n 0 41n 80u)
@@ -38,6 +40,21 @@ let in0_ua = 8e6*i(vpin0)
 let iref_ua = 1e6*i(vpref)
 echo "in0_ua = $&in0_ua"
 echo "iref_ua = $&iref_ua"
+* C1 to C6 are one cap_cmim each in the C cells; C7 is sixteen in naglad_out
+let c7 = 0
+let c7 = c7 + @c.xdut.xcore.xout.xc7a.c1[capacitance] + @c.xdut.xcore.xout.xc7b.c1[capacitance] + @c.xdut.xcore.xout.xc7c.c1[capacitance] + @c.xdut.xcore.xout.xc7d.c1[capacitance]
+let c7 = c7 + @c.xdut.xcore.xout.xc7e.c1[capacitance] + @c.xdut.xcore.xout.xc7f.c1[capacitance] + @c.xdut.xcore.xout.xc7g.c1[capacitance] + @c.xdut.xcore.xout.xc7h.c1[capacitance]
+let c7 = c7 + @c.xdut.xcore.xout.xc7i.c1[capacitance] + @c.xdut.xcore.xout.xc7j.c1[capacitance] + @c.xdut.xcore.xout.xc7k.c1[capacitance] + @c.xdut.xcore.xout.xc7l.c1[capacitance]
+let c7 = c7 + @c.xdut.xcore.xout.xc7m.c1[capacitance] + @c.xdut.xcore.xout.xc7n.c1[capacitance] + @c.xdut.xcore.xout.xc7o.c1[capacitance] + @c.xdut.xcore.xout.xc7p.c1[capacitance]
+alter @cd1[capacitance] = f1*@c.xdut.xcore.xlad.xn1.xc.c1[capacitance]
+alter @cd2[capacitance] = f2*@c.xdut.xcore.xlad.xn2.xc.c1[capacitance]
+alter @cd3[capacitance] = f3*@c.xdut.xcore.xlad.xn3.xc.c1[capacitance]
+alter @cd4[capacitance] = f4*@c.xdut.xcore.xlad.xn4.xc.c1[capacitance]
+alter @cd5[capacitance] = f5*@c.xdut.xcore.xlad.xn5.xc.c1[capacitance]
+alter @cd6[capacitance] = f6*@c.xdut.xcore.xlad.xn6.xc.c1[capacitance]
+alter @cd7[capacitance] = f7*c7
+let added_pf = 1e12*(@cd1[capacitance] + @cd2[capacitance] + @cd3[capacitance] + @cd4[capacitance] + @cd5[capacitance] + @cd6[capacitance] + @cd7[capacitance])
+echo "added_pf = $&added_pf"
 tran 0.1n 1u
 let iout = i(vmeas)
 meas tran before avg iout from=30n to=40n
