@@ -171,49 +171,51 @@ Ladder capacitors at 80 % and 120 %
 
 Each ladder capacitor in turn (the state capacitors of C1, L2, C3, L4, C5,
 L6 and C7, called C1 to C7 below) was moved to 80 % and to 120 % of its value
-by an ideal capacitor in parallel (``benches/ladder_stability.cir``,
+by an ideal capacitor in parallel, whose value the deck reads from the
+circuit after the operating point (``benches/ladder_stability.cir``,
 ``signoff sim signoff/naglad.toml ladder_stability --corner tt --samples 0
 --at cnode=1,2,3,4,5,6,7 --at cfrac=-0.2,0.2``, schematic, tt, code 8, an
 80 µA step, 75.5 µA at the output). Every run reached its operating point
-without the transient fallback (the bench script checks it) and settled: the peak-to-peak ripple from 800 ns to 1 µs is
-0.011 % of the step in every run, the same in all fourteen, so no run
-oscillates. The overshoot is the peak over the final value.
+without the transient fallback (the bench script checks it) and settled: the
+peak-to-peak ripple from 800 ns to 1 µs is 0.0105 % to 0.0106 % of the
+step, the same in all fourteen runs, so no run oscillates. The overshoot is
+the peak over the final value.
 
 .. list-table::
    :header-rows: 1
 
    * - capacitor
+     - added at 80 % / 120 %
      - overshoot at 80 %
      - overshoot at 120 %
-     - late ripple (80 % / 120 %)
    * - C1
-     - 0.22 %
+     - -0.96 / +0.96 pF
+     - 0.21 %
      - 0.46 %
-     - 0.010 % / 0.010 %
    * - C2
+     - -2.30 / +2.30 pF
      - 1.07 %
      - 1.08 %
-     - 0.010 % / 0.010 %
    * - C3
-     - 1.45 %
-     - 1.24 %
-     - 0.010 % / 0.010 %
+     - -3.06 / +3.06 pF
+     - 1.46 %
+     - 1.22 %
    * - C4
-     - 1.77 %
-     - 1.97 %
-     - 0.010 % / 0.011 %
+     - -3.46 / +3.46 pF
+     - 1.72 %
+     - 1.98 %
    * - C5
-     - 1.86 %
-     - 2.55 %
-     - 0.010 % / 0.011 %
+     - -4.02 / +4.02 pF
+     - 1.85 %
+     - 2.58 %
    * - C6
-     - 0.28 %
-     - 1.63 %
-     - 0.010 % / 0.011 %
+     - -4.91 / +4.91 pF
+     - 0.29 %
+     - 1.59 %
    * - C7
-     - 4.01 %
+     - -10.43 / +10.43 pF
+     - 4.05 %
      - 0.03 %
-     - 0.011 % / 0.011 %
 
 isum clamp stopped the operating point at slow and 3.6 V
 --------------------------------------------------------
@@ -242,7 +244,7 @@ bench's four minutes. The nominal circuit at ff, bcs and -40 °C converges at
 3.3 V and not at 3.6 V, and a vdd sweep from 3.3 V to 3.6 V is smooth, so a
 solution exists that Newton does not find from zero. Removing the isum
 clamp, removing the tap cell and pinning the settling detector each left it
-unconverged (hand decks at code 0). Not fixed; listed in ``signoff/pending``.
+unconverged (hand decks at code 0). Not fixed; it stands in the fc_low and fc_high reasons in ``signoff/pending``.
 
 Slow corner collapses at 125 °C, code 15
 ----------------------------------------
@@ -299,3 +301,28 @@ the 5 % of step_tt. Its cutoff falls from 82.9 MHz to 64.0 MHz and its
 group-delay variation rises from 7.1 % to 9.0 %, so the fault is now aimed at
 gd_variation (``signoff sim`` ac runs at tt, code 8, with and without the
 patch).
+
+On the present revision the fault still moves tt, code 8 from 5.3 % to
+10.3 % (65.1 MHz cutoff), but gd_variation already fails without it at fast,
+code 15 (9.50 %), so signoff reports that the fault can catch nothing and
+the fault stays pending until that row passes.
+
+Start-up and loops decks had no code
+------------------------------------
+
+The startup and loops rows name no code, so signoff set none, and both decks
+stopped with "Undefined parameter [code]" in the bench fixture's code pins
+before they simulated anything (``signoff sim`` startup run). Both decks
+now set code 8 themselves, mid code, as the other whole-filter rows do.
+
+Budgets missed while their rows hold
+------------------------------------
+
+Three of the architecture's block budgets are not met, although the rows
+they feed are: the reference draws 0.65 mW at fast against its 0.5 mW budget
+(its block testbench, an earlier revision; power is 37.5 mW against 50 mW),
+the input loop has 56.9° at slow and 57.0° at tt against its 60° budget
+(in_loop_pm asks 45°), and the compressor's injection adds about 3.8 × 2qIo
+at the output at code 8 against 1.5 (a block estimate; dynamic range is
+47.4 dB worst against 45 dB). They were listed as pending rows, but nothing
+fails under them, so they are recorded here instead.
