@@ -141,9 +141,72 @@ Second look, on hand decks of the startup bench at tt, code 8:
   on the starved reference output. A 31 kΩ pull-up from vdd on vcr raised it
   by only 0.02 V there and did not move the stop (hand deck, not kept).
 
-Not fixed. The next step is a bypass that conducts fully from a low supply
-and a start-up order that brings the level chain and vcr up with the
-reference, so that no loop sits railed and no follower waits at zero current.
+Third look (hand decks of the startup bench at tt, code 8, with ``set
+ngdebug`` and a listing of every device's terminal voltages at the stop):
+
+* The stop is a NaN, not a slow step: "The temperature limiting function
+  received NaN" and every node reads nan in the first iteration after the
+  last accepted point, so every shorter step fails the same way. Raising
+  itl4 to 200 or using the Sparse solver stops at the same 52.75 µs.
+* It is not one device model. Self-heating off, quasi-saturation off,
+  avalanche off, every rppd and rhigh replaced by a linear resistor, and
+  every npn13G2 replaced by a Gummel-Poon stand-in (diagnostic decks only)
+  each still stop with a NaN between 41 µs and 70 µs. The named instance
+  is only the first HBT that ngspice checks.
+* At the stop 40 HBTs are saturated with 0.6 V to 0.9 V on their
+  base-collector junction: the loop followers, the injection and the
+  ladder's up-shift devices, all with collectors on vcr (0.72 V) under log
+  and loop nodes near 1.6 V. No operating point of the filter exists at
+  that supply; every loop rails, and Newton steps across those junctions
+  end in a NaN.
+
+Tried, not kept: a start-up sequencer that keeps the signal path at zero
+current until the reference has settled. The reference's settling detector
+already drives the output filter's bypass; its inverted output ``hold`` held
+every gate line of naglad_bias off (vpf, vpu and vpk pulled to vdd, vnf
+pulled to vss). The fixed lines were released first, and the code and boost
+lines followed through a 10 µs RC lag, about 15 µs later and over a few
+microseconds. vnu was not switched: it mirrors vpu's diode, so the ladder's
+sources and sinks come up together. The runs that led to it and its result:
+
+* With the lines held by ideal sources until 150 µs the ramp passes and the
+  run stops 0.35 µs after an abrupt release of every line at 3.3 V.
+  Releasing only the fixed lines, or only the code lines, passes; fixed
+  lines first and code lines 10 µs later passes; the reverse order stops
+  1.3 µs after the second release; a 20 µs release of all lines passes.
+* A first sequencer put the RC lag on ``hold`` itself; the lag loaded the
+  detector's slow inverter, ``hold`` trailed the supply, the lines came
+  half on at 30 µs and the run stopped at 38.7 µs. The lag was then moved
+  to the buffered ``en``.
+* A pull-down on vnu released by its own lag held the ladder's sinks off
+  while its sources came up (vcr fell to 1.42 V) and the run stopped at
+  112.9 µs. Removed; vnu follows vpu.
+* With 1 µs steps the run stops at 98 µs, when ``hold`` falls through the
+  inverter threshold (the signal path is still off then). With the step
+  limited to 0.25 µs the whole 200 µs hand-deck run (which starts from
+  zero with ``uic`` and computes no operating point first) passes at tt:
+  the reference is settled by 60 µs, the fixed lines release at 99 µs and
+  the code lines at 112 µs, and the output current is 251 µA at 200 µs
+  (324 µA at the settled operating point; the difference is the input
+  coupling capacitor still charging through the source's 20 kΩ).
+* It was not kept because it broke the operating point: with ``hold``
+  able to switch the whole signal path off, the whole filter's operating
+  point at tt, code 8 failed (gmin stepping, source stepping and the
+  transient fallback all stopped, with nan on every node; ``signoff sim``
+  ac and startup at tt and slow). The op from zero passes through the held
+  state, where every node of the signal path sits on leakage. A sequencer
+  needs a hold that the op cannot reach, or a release that does not
+  depend on the detector's level.
+* Open: while the code lines come up, the E cell next to the boost tap
+  (xs6) and the tap's loop ring for about 0.7 µs at several hundred MHz,
+  with the loop node swinging 1.9 V, before they settle. It costs about
+  16,000 time steps (7 of the 7.5 minutes of that hand-deck run at tt). The tap's
+  reference is starved at boost code 0 (0.4 µA trickle), so its loop
+  device is off and the tap's emitters float while x6 and x7 rise. Not
+  analysed further yet.
+
+Not fixed: the startup row stays pending with the stop times of the last
+clean-clone run.
 
 E-cell references at code 15 near saturation
 --------------------------------------------
