@@ -145,20 +145,20 @@ Third look (hand decks of the startup bench at tt, code 8, with ``set
 ngdebug`` and a listing of every device's terminal voltages at the stop):
 
 * The stop is a NaN, not a slow step: "The temperature limiting function
-  received NaN" and every node reads nan in the first iteration after the
-  last accepted point, so every shorter step fails the same way. Raising
+  received NaN" and every node reads nan in the iterations after the last
+  accepted point, and every shorter step fails the same way. Raising
   itl4 to 200 or using the Sparse solver stops at the same 52.75 µs.
 * It is not one device model. Self-heating off, quasi-saturation off,
   avalanche off, every rppd and rhigh replaced by a linear resistor, and
   every npn13G2 replaced by a Gummel-Poon stand-in (diagnostic decks only)
   each still stop with a NaN between 41 µs and 70 µs. The named instance
   is only the first HBT that ngspice checks.
-* At the stop 40 HBTs are saturated with 0.6 V to 0.9 V on their
-  base-collector junction: the loop followers, the injection and the
+* At the stop 26 HBTs are saturated with 0.6 V to 0.9 V on their
+  base-collector junction (38 with 0.4 V or more): the loop followers, the injection and the
   ladder's up-shift devices, all with collectors on vcr (0.72 V) under log
   and loop nodes near 1.6 V. No operating point of the filter exists at
-  that supply; every loop rails, and Newton steps across those junctions
-  end in a NaN.
+  that supply and every loop rails; the NaN appears in that state. Which
+  evaluation first gives it was not found.
 
 Tried, not kept: a start-up sequencer that keeps the signal path at zero
 current until the reference has settled. The reference's settling detector
@@ -193,15 +193,16 @@ sources and sinks come up together. The runs that led to it and its result:
   able to switch the whole signal path off, the whole filter's operating
   point at tt, code 8 failed (gmin stepping, source stepping and the
   transient fallback all stopped, with nan on every node; ``signoff sim``
-  ac and startup at tt and slow). The op from zero passes through the held
-  state, where every node of the signal path sits on leakage. A sequencer
+  ac and startup at tt and slow). The likely cause, not shown, is that the
+  op from zero passes through the held state, where every node of the
+  signal path sits on leakage. A sequencer
   needs a hold that the op cannot reach, or a release that does not
   depend on the detector's level.
 * Open: while the code lines come up, the E cell next to the boost tap
   (xs6) and the tap's loop ring for about 0.7 µs at several hundred MHz,
   with the loop node swinging 1.9 V, before they settle. It costs about
-  16,000 time steps (7 of the 7.5 minutes of that hand-deck run at tt). The tap's
-  reference is starved at boost code 0 (0.4 µA trickle), so its loop
+  16,000 time steps (7 of the 7.5 minutes of that hand-deck run at tt).
+  The tap's reference is starved at boost code 0 (0.4 µA trickle), so its loop
   device is off and the tap's emitters float while x6 and x7 rise. Not
   analysed further yet.
 
