@@ -16,7 +16,9 @@ let iref_settled_ua = 1e6*i(vpref)
 let iout_settled_ua = 1e6*i(vmeas)
 echo "iref_settled_ua = $&iref_settled_ua"
 echo "iout_settled_ua = $&iout_settled_ua"
-tran 0.2u 300u 0 1u uic
+* 0.1 us steps follow the reference loop (330 kHz crossover) as it starts. With
+* 1 us steps a Newton attempt diverged there at slow and the run stopped.
+tran 0.1u 300u 0 0.1u uic
 meas tran iref_ramp_end find i(vpref) at=100u
 meas tran iref_final find i(vpref) at=300u
 meas tran iout_final find i(vmeas) at=300u

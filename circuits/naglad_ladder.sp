@@ -9,38 +9,38 @@
 * RS and C1
 xrs x1 vnu vss naglad_r_cell
 xn1 x1 u1 vpu vnu vdd vss naglad_c_cell cw=56.5u cl=56.5u
-xs1 x1 x2 vcr vpu vnu vdd vss naglad_e_cell
+xs1 x1 x2 vcr vpu vnu vdd vss f1 f1 naglad_e_cell
 
 * L2
 xq2a vcr u1 x2 vss npn13G2 Nx=8
 xq2b vcr u1 x2 vss npn13G2 Nx=8
 xn2 x2 u2 vpu vnu vdd vss naglad_c_cell cw=87.6u cl=87.6u
-xs2 x2 x3 vcr vpu vnu vdd vss naglad_e_cell
+xs2 x2 x3 vcr vpu vnu vdd vss f2 f2 naglad_e_cell
 
 * C3
 xq3a vcr u2 x3 vss npn13G2 Nx=8
 xq3b vcr u2 x3 vss npn13G2 Nx=8
 xn3 x3 u3 vpu vnu vdd vss naglad_c_cell cw=101u cl=101u
-xs3 x3 x4 vcr vpu vnu vdd vss naglad_e_cell
+xs3 x3 x4 vcr vpu vnu vdd vss f3 f3 naglad_e_cell
 
 * L4
 xq4a vcr u3 x4 vss npn13G2 Nx=8
 xq4b vcr u3 x4 vss npn13G2 Nx=8
 xn4 x4 u4 vpu vnu vdd vss naglad_c_cell cw=107.4u cl=107.4u
-xs4 x4 x5 vcr vpu vnu vdd vss naglad_e_cell
+xs4 x4 x5 vcr vpu vnu vdd vss f4 f4 naglad_e_cell
 
 * C5
 xq5a vcr u4 x5 vss npn13G2 Nx=8
 xq5b vcr u4 x5 vss npn13G2 Nx=8
 xn5 x5 u5 vpu vnu vdd vss naglad_c_cell cw=115.7u cl=115.7u
-xs5 x5 x6 vcr vpu vnu vdd vss naglad_e_cell
+xs5 x5 x6 vcr vpu vnu vdd vss f5 f5 naglad_e_cell
 
 * L6
 xq6a vcr u5 x6 vss npn13G2 Nx=8
 xq6b vcr u5 x6 vss npn13G2 Nx=8
 xn6 x6 u6 vpu vnu vdd vss naglad_c_cell cw=127.9u cl=127.9u
-xs6 x6 x7 vcr vpu vnu vdd vss naglad_e_cell
+xs6 x6 x7 vcr vpu vnu vdd vss f6 f6 naglad_e_cell
 
 * boost tap
-xtap x5 x6 x7 r0 vcr vpk vpf vnf isum vdd vss naglad_tap_cell
+xtap x5 x6 x7 r0 vcr vpk vpf vnf isum vdd vss ft ft naglad_tap_cell
 .ends naglad_ladder

@@ -5,6 +5,7 @@
 .include circuits/naglad_ref.sp
 .include circuits/naglad_dac.sp
 .include circuits/naglad_bias.sp
+.include circuits/naglad_hold.sp
 .include circuits/naglad_e_cell.sp
 .include circuits/naglad_c_cell.sp
 .include circuits/naglad_r_cell.sp
@@ -20,6 +21,7 @@
 xref vdd vss idac ifix ilvl ref_sense ref_drive naglad_ref
 xdac vdd vss vddd fc0 fc1 fc2 fc3 b0 b1 idac vpu vpk naglad_dac
 xbias vdd vss vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset naglad_bias
+xhold vpf vpu vpk vdd vss naglad_hold
 
 * signal path
 xlc iin in_sense in_drive x1 r0 vcr vset vpu vnu vpf vnf vdd vss naglad_logcomp

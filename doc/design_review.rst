@@ -276,3 +276,87 @@ again means that the covering row is listed in ``signoff/pending``.
        0.12 V to 0.16 V at every corner, and at 125 °C this spoils the
        group delay (design notes).
      - gain, fc_low and fc_high at fast
+   * - R26
+     - Every E-cell loop crossed near 2.6 GHz with no phase margin, and a
+       lone E cell oscillated after a kick. The filter's own benches step too
+       coarsely to show it; the supply-ramp transient did.
+     - blocking
+     - 0.25 pF on the loop node: 48° to 60° at every code and corner run
+       (a second follower unit added margin but let the follower see 1.62 V
+       in a full-scale step).
+     - ecell_loop_pm on ``benches/cell_loops.cir``
+   * - R27
+     - The boost tap's loop had 13° to 22° of phase margin.
+     - serious
+     - 0.1 pF on its loop node: 62° to 64° at every boost code.
+     - tap_loop_pm on ``benches/cell_loops.cir``
+   * - R28
+     - During a supply ramp every loop railed near 1.7 V of supply, and the
+       whole-filter transient stopped there.
+     - serious
+     - A power-on hold keeps the source gate lines at vdd while the supply
+       rises. It is referenced to a replica diode, so it is off at DC and
+       under gmin stepping.
+     - startup
+
+Review of the power-on hold and the loop compensation
+-----------------------------------------------------
+
+The hold and the E-cell and tap compensation were reviewed again by schematic
+simulation at tt, slow, fast and the crossed corners, on a single-stage hold
+(every line released at once) and E cells with 0.2 pF and a follower at Io/4.
+The hold now releases the fixed lines about 10 µs before the code lines, and
+the E cells have 0.25 pF and a follower at Io/8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - The hold reacts to the supply's slope, not its level, so it stays off
+       on ramps slower than about 150 µs. At tt, code 8 the whole-filter ramp
+       stops at 204 µs (2.25 V) on a 300 µs ramp and at 691 µs (2.28 V) on a
+       1 ms ramp.
+     - serious
+     - None yet. A level-released hold (the reference's settling detector
+       plus a delay) is the suggested fix; a detector-driven hold broke the
+       operating point before (design notes).
+     - startup_slow (pending, not built)
+   * - R30
+     - A supply step within the rated range turns the hold on again. At slow
+       a step from 3.0 V to 3.6 V in 1 µs drops the output from 225.6 µA to
+       0 for 36 µs, after which it recovers.
+     - moderate
+     - None yet. A latch that arms the hold once per power-up is the
+       suggested fix.
+     - no row (the specification has no supply-step row)
+   * - R31
+     - With one hold for all three lines, the fixed line came back to 85 %
+       while the code line was still at 0.7 %, so the release order was left
+       to the switch currents.
+     - moderate
+     - The code lines now have their own hold node, released about 10 µs
+       after the fixed lines, the order that passed with ideal sources (the
+       reverse order stopped the transient).
+     - startup
+   * - R32
+     - The E-cell loop margin dipped to 43.5° at 0.5 % of the code-8
+       current, which the lines pass only while they come up; the cell's
+       comment claimed 46° at 1.5 %.
+     - minor
+     - The comment now states only the figures of the codes. The loop does
+       not oscillate there.
+     - ecell_loop_pm (at the codes only)
+   * - R33
+     - The E-cell loop misses the architecture's 60° loop budget at every
+       code below 15 (49.4° at fast, -40 °C, 3.6 V, code 0; 51.8° at tt,
+       code 0).
+     - minor
+     - None; the row asks 45°. Recorded with the other missed budgets in
+       the design notes.
+     - ecell_loop_pm

@@ -15,6 +15,10 @@ from naglad.vce import hbt_terminals, worst_vce
 IN0_UA = (200.0, 600.0)
 IREF_UA = (8.0, 30.0)
 
+# the least share of its settled output a filter that came up shows at the
+# end of the start-up run
+OUTPUT_UP = 0.5
+
 # noise band start, stated here and in the noise deck
 NOISE_START_HZ = 1e3
 
@@ -226,17 +230,27 @@ def startup():
     settled = printed_figures(log, "iref_settled_ua")
     ramp = printed_figures(log, "iref_ramp_end_ua")
     final = printed_figures(log, "iref_final_ua")
+    output_settled = printed_figures(log, "iout_settled_ua")
+    output_final = printed_figures(log, "iout_final_ua")
     if not settled or not ramp or not final:
         raise MeasureError("the start-up deck printed no reference currents")
+    if not output_settled or not output_final:
+        raise MeasureError("the start-up deck printed no output currents")
     if not IREF_UA[0] <= settled[0] <= IREF_UA[1]:
         raise MeasureError(f"settled reference current {settled[0]:.4g} uA is dead")
+    # The input coupling capacitor still charges at the end of the run and
+    # holds the output below its settled value, so only a dead filter fails here.
+    output_ratio = output_final[0] / output_settled[0]
+    if not OUTPUT_UP <= output_ratio <= 1 / OUTPUT_UP:
+        raise MeasureError(f"the filter's output is at {output_ratio:.3g} of its settled value: it did not come up")
     _print("ptat_ratio", ramp[0] / settled[0])
     _print("final_ratio", final[0] / settled[0])
+    _print("output_ratio", output_ratio)
 
 
-def loops():
+def _loop_margins(loops):
     _checked_log()
-    for loop, figure in (("ref", "ref_pm_deg"), ("in", "in_pm_deg"), ("ep", "ep_pm_deg")):
+    for loop, figure in loops:
         voltage = read_raw(_path(f"loop_{loop}_v.raw"))
         current = read_raw(_path(f"loop_{loop}_i.raw"))
         frequency = np.real(_vector(voltage, "frequency"))
@@ -248,9 +262,17 @@ def loops():
         _print(figure, margin)
 
 
+def loops():
+    _loop_margins((("ref", "ref_pm_deg"), ("in", "in_pm_deg"), ("ep", "ep_pm_deg")))
+
+
+def cell_loops():
+    _loop_margins((("ecell", "ecell_pm_deg"), ("tap", "tap_pm_deg")))
+
+
 def main(argv):
     steps = {"ac": ac, "boost": boost, "thd": thd, "noise": noise, "vce": vce, "check": check,
-             "startup": startup, "loops": loops}
+             "startup": startup, "loops": loops, "cell_loops": cell_loops}
     if len(argv) != 2 or argv[1] not in steps:
         sys.exit("usage: python3 -m naglad.post {" + "|".join(steps) + "}")
     print(f"post {argv[1]} in {os.environ.get('SIGNOFF_DIR', '.')}")

@@ -248,15 +248,20 @@ def test_device_of_groups_parts():
 
 
 def test_startup_script(run_dir, capsys):
-    (run_dir / "run.log").write_text("iref_settled_ua = 15.6\niref_ramp_end_ua = 14.04\niref_final_ua = 15.6\n")
+    (run_dir / "run.log").write_text("iref_settled_ua = 15.6\niref_ramp_end_ua = 14.04\niref_final_ua = 15.6\n"
+                                     "iout_settled_ua = 320\niout_final_ua = 240\n")
     post.startup()
-    assert figures(capsys)["ptat_ratio"] == pytest.approx(0.9, abs=1e-6)
+    found = figures(capsys)
+    assert found["ptat_ratio"] == pytest.approx(0.9, abs=1e-6)
+    assert found["output_ratio"] == pytest.approx(0.75, abs=1e-6)
 
 
 @pytest.mark.parametrize("log", [
     "iref_settled_ua = 0.001\niref_ramp_end_ua = 0.001\niref_final_ua = 0.001\n",
     "Timestep too small\niref_settled_ua = 15.6\niref_ramp_end_ua = 15.6\niref_final_ua = 15.6\n",
     "iref_settled_ua = 15.6\n",
+    "iref_settled_ua = 15.6\niref_ramp_end_ua = 15.6\niref_final_ua = 15.6\n",
+    "iref_settled_ua = 15.6\niref_ramp_end_ua = 15.6\niref_final_ua = 15.6\niout_settled_ua = 320\niout_final_ua = 3\n",
 ])
 def test_startup_script_fails(run_dir, log):
     (run_dir / "run.log").write_text(log)
@@ -281,6 +286,34 @@ def test_loops_script(run_dir, capsys):
     exact, _ = phase_margin(fine, 1000 / (1 + s / (2 * np.pi * 1e6)) / (1 + s / (2 * np.pi * 1e9)) / 1.1)
     for name in ("ref_pm_deg", "in_pm_deg", "ep_pm_deg"):
         assert found[name] == pytest.approx(exact, abs=0.2)
+
+
+def test_cell_loops_script(run_dir, capsys):
+    frequency = np.logspace(3, 10, 701)
+    s = 2j * np.pi * frequency
+    exact = {}
+    for loop, pole, spread in (("ecell", 1e5, 1000), ("tap", 3e5, 100)):
+        amplifier = 1000 / (1 + s / (2 * np.pi * pole)) / (1 + s / (2 * np.pi * spread * pole))
+        z = 0.1
+        probe_b = 1 / (1 + amplifier + z)
+        probe_current = 1 - z / (1 + amplifier + z)
+        write_raw(run_dir / f"loop_{loop}_v.raw", {"frequency": frequency, "va": probe_b - 1, "vb": probe_b})
+        write_raw(run_dir / f"loop_{loop}_i.raw", {"frequency": frequency, "ib": probe_current})
+        exact[loop], _ = phase_margin(frequency, amplifier / (1 + z))
+    post.cell_loops()
+    found = figures(capsys)
+    assert found["ecell_pm_deg"] == pytest.approx(exact["ecell"], abs=0.01)
+    assert found["tap_pm_deg"] == pytest.approx(exact["tap"], abs=0.01)
+    # the two loops' files swapped give the other loop's margin
+    for suffix in ("v", "i"):
+        ecell, tap = (run_dir / f"loop_{name}_{suffix}.raw" for name in ("ecell", "tap"))
+        ecell_text, tap_text = ecell.read_bytes(), tap.read_bytes()
+        ecell.write_bytes(tap_text)
+        tap.write_bytes(ecell_text)
+    post.cell_loops()
+    found = figures(capsys)
+    assert found["ecell_pm_deg"] == pytest.approx(exact["tap"], abs=0.01)
+    assert abs(exact["ecell"] - exact["tap"]) > 5
 
 
 def test_raw_reader_round_trip(tmp_path):

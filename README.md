@@ -11,6 +11,7 @@ feedforward tap that leaves the group delay flat.
              fc_code[3:0] boost_code[1:0]
                     |        |
  naglad_ref --> naglad_dac --+--> naglad_bias --> gate lines, r0, vcr
+                                  naglad_hold  --> source lines held at vdd while vdd rises
  iin --> naglad_logcomp --> naglad_ladder -----------------> naglad_out --> iout
          (EP input loop,    RS C1 L2 C3 L4 C5 L6             C7 RL expander,
           injection)        boost tap (v5, v7, iL6) ------>  output cascode
