@@ -20,42 +20,45 @@ feedforward tap that leaves the group delay flat.
 ## Results
 
 Every figure is from the schematic (no layout is drawn yet), from the
-clean-clone CI run of commit 292231f (`.ci/run` with an empty HOME; `signoff
-run signoff/naglad.toml` gave SIGNOFF OPEN, exit 0, in 41 minutes on 8
-cores). Nominal means the corner without mismatch samples; tt is 27 °C and
-3.3 V, slow is ss and wcs at −40 °C and 3.0 V, fast is ff and bcs at 125 °C
-and 3.6 V (vce_max runs every corner at 3.6 V). `signoff/pending` lists every
-open row with its reason.
+clean-clone CI run of commit 771f030 (`.ci/run` with an empty HOME; `signoff
+run signoff/naglad.toml` gave SIGNOFF OPEN, exit 0; the whole run took 43
+minutes on 8 cores). Nominal means the corner without mismatch samples; tt is
+27 °C and 3.3 V, slow is ss and wcs at −40 °C and 3.0 V, fast is ff and bcs at
+125 °C and 3.6 V (vce_max runs every corner at 3.6 V). `signoff/pending` lists
+every open row with its reason.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| cutoff, code 0 (fc_low) | ≤ 30 MHz | 21.3 MHz | 17.5 MHz | 26.0 MHz |
-| cutoff, code 8 | | 84.5 MHz | 69.5 MHz | 103.2 MHz |
-| cutoff, code 15 (fc_high) | ≥ 100 MHz | 136.0 MHz | 111.4 MHz | 164.4 MHz |
+| cutoff, code 0 (fc_low) | ≤ 30 MHz | 22.1 MHz | 18.3 MHz | 27.0 MHz |
+| cutoff, code 8 | | 90.2 MHz | 74.3 MHz | 110.2 MHz |
+| cutoff, code 15 (fc_high) | ≥ 100 MHz | 147.5 MHz | 121.0 MHz | 176.3 MHz |
 | gain at 1 MHz, code 8 | ±1 dB | −0.44 dB | −0.56 dB | −0.13 dB |
 | gain at 1 MHz, codes 0 / 15 | | −1.04 / −0.48 dB | −1.11 / −0.72 dB | −0.87 / −0.33 dB |
-| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.55 / 5.21 / 5.63 % | 4.61 / 4.65 / 4.97 % | 4.31 / 6.12 / **9.50 %** |
-| step_tt overshoot, code 8 | ≤ 5 % | 0.13 % | | |
-| thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.22 % | 0.18 % | 0.40 % |
-| dynamic_range, code 8 | ≥ 45 dB | 48.3 dB | 47.4 dB | 49.3 dB |
-| boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.27 / 6.07 / 6.12 dB | 6.23 / 6.05 / 6.06 dB | 6.39 / 6.57 / 5.63 dB |
-| vce_max at 3.6 V | ≤ 1.5 V | 1.30 V | 1.28 V | 1.498 V (2 mV of margin) |
-| power, code 8, boost 3 | ≤ 50 mW | 37.5 mW | | |
+| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.21 / 5.65 / 6.70 % | 4.30 / 4.93 / 5.59 % | 4.27 / 7.22 / **11.25 %** |
+| step_tt overshoot, code 8 | ≤ 5 % | 2.17 % | | |
+| thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.22 % | 0.19 % | 0.40 % |
+| dynamic_range, code 8 | ≥ 45 dB | 48.1 dB | 47.2 dB | 49.0 dB |
+| boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.69 / 6.79 / 7.04 dB | 6.67 / 6.78 / 6.98 dB | 6.82 / 7.35 / 6.47 dB |
+| vce_max at 3.6 V | ≤ 1.5 V | 1.42 V | 1.34 V | 1.498 V (2 mV of margin) |
+| power, code 8, boost 3 | ≤ 50 mW | 37.6 mW | | |
 | ref_loop_pm | ≥ 45° | 85.1° | 84.8° | 90.3° |
-| in_loop_pm | ≥ 45° | 57.0° | 56.9° | 57.9° |
+| in_loop_pm | ≥ 45° | 57.9° | 57.8° | 59.0° |
 | ep_loop_pm | ≥ 45° | 69.0° | 70.3° | 68.5° |
-| startup, 100 µs ramp | 0.9 to 1.1 | no figure: the ramp transient stops at 52.7 µs | stops at 45.0 µs | stops at 68.3 µs |
+| ecell_loop_pm, codes 0 / 8 / 15 (own row) | ≥ 45° | 48.2 / 55.1 / 58.7° | 51.0 / 57.2 / 60.3° | 50.0 / 54.1 / 58.5° |
+| tap_loop_pm, code 8, boost 3 (own row) | ≥ 45° | 60.1° | 61.3° | 59.4° |
+| startup, 100 µs ramp | 0.9 to 1.1 | 1.0006 | 1.0006 | **no figure: the ramp transient stops at 110.8 µs** |
 
 Under mismatch (12 fixed-seed samples, at −40 °C and 125 °C for the cutoff
-rows) the filter does not hold: the gain spreads from −3.9 dB to +5.6 dB,
-the cutoff at code 15 from 59 MHz to 192 MHz at tt, one thd sample at fast
-reads 21 %, and at fast and −40 °C ten of twelve samples reach no operating
-point (and one sample at slow, −40 °C, code 15). At slow and 125 °C the cutoff
-at code 15 collapses to about 48 MHz in every sample. The gain spread comes
-from HBT mismatch: the kit draws each npn13G2 instance's emitter area with a
-10 % deviation whatever its Nx, so matched pairs built from two large
-instances match poorly (design notes). These are open and listed in
-`signoff/pending`.
+rows, 8 for thd) the filter does not hold its cutoff and gain rows: the gain
+spreads from −3.64 dB to +2.76 dB, the cutoff at code 0 reaches 39.1 MHz
+(fast, 125 °C), the cutoff at code 15 falls to 75.8 MHz (tt, 125 °C), and at
+fast and −40 °C no sample reaches an operating point within the bench's four
+minutes. At slow and 125 °C the cutoff at code 15 collapses to 30 MHz to
+39 MHz in every sample. THD holds under mismatch (0.56 % worst, fast). The
+gain spread comes from HBT mismatch: the kit draws each npn13G2 instance's
+emitter area with a 10 % deviation whatever its Nx, so matched pairs built
+from two large instances match poorly (design notes). These are open and
+listed in `signoff/pending`.
 
 ## Tools
 
@@ -92,15 +95,15 @@ the Python packages pinned in `requirements.txt`) and calls `make test`.
 | boost_code[1:0] (b0, b1) | vddd logic | boost ratio k = code/3 |
 
 I_in0 and I_out0 are PTAT, 330 µA by design at 27 °C. The bench probe reads
-I_in0 = 338.5 µA at tt, 239.0 µA at slow and 494.8 µA at fast (CI run above).
+I_in0 = 338.5 µA at tt, 239.0 µA at slow and 494.7 µA at fast (CI run above).
 The output DC at code 8, boost code 0 is 323.8 µA at tt, 225.5 µA at slow and
 492.9 µA at fast (hand-written operating-point decks of the current circuit),
 so I_in0 and I_out0 range from about 225 µA to 495 µA over the corners.
 
 ## Notes on the benches
 
-Every bench includes `benches/naglad_bench.inc`, which holds the supplies, the
-code pins (static, through 1 kΩ), the AC-coupled Norton source of 20 kΩ and
+Every whole-filter bench includes `benches/naglad_bench.inc`, which holds the
+supplies, the code pins (static, through 1 kΩ), the AC-coupled Norton source of 20 kΩ and
 0.3 pF, the 2 kΩ and 0.5 pF load, and two bias probes. The probes are one more
 unit source on the fixed line (I_in0/8) and one more reference output cell,
 and every bench script fails when the run log shows ngspice's transient
@@ -110,4 +113,16 @@ and integrates its noise from 1 kHz to the output current's own −3 dB point,
 with the bench's source and load resistors noiseless. The loops bench breaks
 each loop at its pin pair on `naglad_core` with a 0 V probe and injects a
 voltage and a current in turn (Middlebrook's method), so the DC stays that of
-the closed loop.
+the closed loop. The cell_loops bench does the same for one E cell and the boost tap,
+each on the filter's own reference, DAC and bias lines with its log-node
+bases on r0, and gives the project's rows ecell_loop_pm and tap_loop_pm.
+
+The startup bench ramps vdd from 0 V over 100 µs and simulates 300 µs from
+zero (`uic`) in steps of at most 0.1 µs. It reads the reference current at the
+DAC input at the end of the ramp over its settled value (ptat_ratio) and fails
+unless the filter's output current at 300 µs is at least half its settled
+value; the input coupling capacitor is still charging then, which holds it
+near 0.7 to 0.8 of it. The power-on hold releases the fixed lines and then the
+code lines some 3 µs to 70 µs after the supply stops rising, depending on the
+corner. It acts on the supply's slope, so a slow ramp is not covered yet
+(`signoff/pending`).
