@@ -40,8 +40,8 @@ xmf d loop_drive vss vss sg13_hv_nmos w=40u l=0.45u ng=2 as=20p ad=20p ps=82u pd
 
 * loop compensation
 * 0.25 pF on k sets the crossover near 860 MHz at code 8 with 55 degrees of
-* margin, and 50 degrees at code 0 (fast). On its own device capacitance the
-* loop crossed near 2.6 GHz with no margin and oscillated.
+* margin, and 48 to 60 degrees over the codes and corners. On its own device
+* capacitance the loop crossed near 2.6 GHz with no margin and oscillated.
 xck k vss cap_cmim w=12.9u l=12.9u
 
 * wire load

@@ -27,9 +27,9 @@ xpt kt vpf vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xqf vcr kt loop_sense vss npn13G2 Nx=2
 xnf loop_sense vnf vss naglad_nsrc
 xmf et loop_drive vss vss sg13_hv_nmos w=20u l=0.45u as=11p ad=11p ps=42u pd=42u
-* 0.1 pF on kt gives the loop 62 to 64 degrees of margin at every boost code
-* (crossover near 710 MHz at boost code 3). Without it the margin was 13 to 22
-* degrees.
+* 0.1 pF on kt gives the loop 59 to 61 degrees of margin at boost code 3 over
+* the corners (crossover near 790 MHz at fast). Without it the margin was 13 to
+* 22 degrees.
 xck kt vss cap_cmim w=8.2u l=8.2u
 
 * V7 and I6 taps sink from the summing node

@@ -298,8 +298,10 @@ kept values the cutoff at tt is 22.1, 90.2 and 147.5 MHz at codes 0, 8 and
 variation rises from 9.5 % to 11.3 % (``signoff sim`` ac and step runs).
 
 The boost tap's loop had 13° to 22° of margin from boost code 0 (the
-trickle) to 3. 0.1 pF on kt gives 62° to 64° (crossover 710 MHz at boost
-code 3). The ``cell_loops`` bench and the rows ecell_loop_pm (codes 0, 8
+trickle) to 3 (a lone tap on ideal sources, tt). 0.1 pF on kt gives 62° to
+64° there (crossover 710 MHz at boost code 3), and on the filter's bias chain
+59.4° to 61.3° at boost code 3 over the corners (clean-clone CI run of
+771f030). The ``cell_loops`` bench and the rows ecell_loop_pm (codes 0, 8
 and 15) and tap_loop_pm (boost code 3) now hold both loops at every corner.
 At boost code 0 the tap loop reads 61.6° at slow and 85.5° at fast, but at
 tt the bench reached no operating point of its own there (gmin and source

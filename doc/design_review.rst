@@ -288,7 +288,8 @@ again means that the covering row is listed in ``signoff/pending``.
    * - R27
      - The boost tap's loop had 13° to 22° of phase margin.
      - serious
-     - 0.1 pF on its loop node: 62° to 64° at every boost code.
+     - 0.1 pF on its loop node: 59° to 61° at boost code 3 over the
+       corners.
      - tap_loop_pm on ``benches/cell_loops.cir``
    * - R28
      - During a supply ramp every loop railed near 1.7 V of supply, and the
