@@ -264,6 +264,12 @@ hold:
   constant moved that stop to 122.9 µs and 136.6 µs, and with 40 µs the slow
   run stopped at 263.9 µs. Not fixed: the startup row stays pending at fast
   (``signoff sim`` startup runs at each corner).
+* The hold reacts to the supply's slope, not its level, so a slow ramp
+  leaves it off: the whole-filter transient at tt stops at 204 µs on a
+  300 µs ramp and at 691 µs on a 1 ms ramp, and a step from 3.0 V to 3.6 V in
+  1 µs at slow turns it on again, with the output at zero for 36 µs (schematic
+  review runs, design review R29 and R30). Not fixed: a hold released by the
+  supply's level, armed once per power-up, is left for the slow-ramp row.
 
 E-cell and tap loops had no phase margin
 ----------------------------------------
@@ -465,7 +471,9 @@ group-delay variation rises from 7.1 % to 9.0 %, so the fault is now aimed at
 gd_variation (``signoff sim`` ac runs at tt, code 8, with and without the
 patch).
 
-With the E-cell compensation the fault moves tt, code 8 from 5.7 % to
+The new loop pins of the E cells changed the line the patch edits, so it
+no longer applied; its context was updated with them. With the E-cell
+compensation the fault moves tt, code 8 from 5.7 % to
 11.5 % (66.5 MHz cutoff against 90.2 MHz), but gd_variation already fails
 without it at fast, code 15 (11.3 %), so signoff reports that the fault can
 catch nothing and the fault stays pending until that row passes.
