@@ -1,6 +1,5 @@
 # Naglad driver. `make test` is the project's test command (.ci/run calls it);
 # `make demo` runs the whole filter at typical and writes the AC plot.
-PYTHON ?= python3
 SIGNOFF ?= signoff
 AC_RUN = build/signoff/naglad.sim.ac/spec/ac/tt_code_8.0
 VENV = build/venv
@@ -9,13 +8,18 @@ VENV = build/venv
 
 test: pytest signoff
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+pytest: $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run signoff/naglad.toml
+# signoff runs the bench scripts as python3, so the venv leads the path
+signoff: $(VENV)/bin/python
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run signoff/naglad.toml
 
-$(VENV)/bin/python: requirements.txt
+# The venv's python links to the system interpreter, and touch follows the
+# link, so the install is stamped in a file of its own.
+$(VENV)/bin/python: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q -r requirements.txt
 	touch $@

@@ -13,15 +13,9 @@ let in0_ua = 8e6*i(vpin0)
 let iref_ua = 1e6*i(vpref)
 echo "in0_ua = $&in0_ua"
 echo "iref_ua = $&iref_ua"
+* write the output alone, the step script measures it
 tran 0.1n 200n
 let iout = i(vmeas)
-meas tran before avg iout from=30n to=40n
-meas tran after avg iout from=170n to=200n
-meas tran peak max iout from=40n to=200n
-let overshoot_pct = 100*(peak - after)/(after - before)
-let step_ua = 1e6*(after - before)
-echo "step_ua = $&step_ua"
-echo "overshoot_pct = $&overshoot_pct"
 write step.raw iout
 .endc
 .end

@@ -22,6 +22,17 @@ OUTPUT_UP = 0.5
 # noise band start, stated here and in the noise deck
 NOISE_START_HZ = 1e3
 
+# step deck: 80 uA input step with its edge from 40 ns to 41 ns
+STEP_INPUT_UA = 80.0
+STEP_EDGE_S = 40e-9
+STEP_BEFORE_S = (30e-9, 40e-9)
+STEP_SETTLED_S = (170e-9, 200e-9)
+
+# The filter does not invert, so the output step must rise with the input. Its
+# settled size is the gain near DC, held to the gain row's +-1 dB at 1 MHz
+# because the input coupling (20 kohm, 100 nF) droops far less than that in 200 ns.
+STEP_GAIN_DB = (-1.0, 1.0)
+
 FALLBACK_MARKS = ("transient op started", "transient op finished", "dc solution failed",
                   "simulation(s) aborted", "timestep too small")
 
@@ -36,6 +47,13 @@ def _vector(data, name):
         if key.lower() in wanted:
             return value
     raise MeasureError(f"vector {name} missing; found {sorted(data)[:20]}")
+
+
+def _raw(name):
+    path = _path(name)
+    if not os.path.exists(path):
+        raise MeasureError(f"{path} missing")
+    return read_raw(path)
 
 
 def _response(name):
@@ -248,6 +266,52 @@ def startup():
     _print("output_ratio", output_ratio)
 
 
+def window_mean(time, values, start, stop):
+    """Time average of a transient over [start, stop], as ngspice's meas avg."""
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the transient ({time[0]:.4g} s to {time[-1]:.4g} s) does not cover {start:.4g} s to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    return float(_integrate(np.interp(points, time, values), points) / (stop - start))
+
+
+def step():
+    _checked_log()
+    data = _raw("step.raw")
+    time = np.real(_vector(data, "time"))
+    output = np.real(_vector(data, "iout"))
+
+    # reject a garbled transient
+    if time.size < 16 or time.size != output.size:
+        raise MeasureError("step transient too short or lengths differ")
+    if not np.all(np.isfinite(output)):
+        raise MeasureError("step output holds NaN or infinity")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not fall")
+
+    # average the levels before and after the edge
+    before = window_mean(time, output, *STEP_BEFORE_S)
+    after = window_mean(time, output, *STEP_SETTLED_S)
+    step_ua = 1e6 * (after - before)
+    print(f"output {1e6 * before:.4g} uA before the step, {1e6 * after:.4g} uA settled")
+
+    # check the sign and size against the input step
+    if step_ua <= 0:
+        raise MeasureError(f"the output steps by {step_ua:.4g} uA on a rising input: the signal path is inverted")
+    low, high = (STEP_INPUT_UA * 10 ** (limit / 20) for limit in STEP_GAIN_DB)
+    if not low <= step_ua <= high:
+        raise MeasureError(f"the output steps by {step_ua:.4g} uA, outside {low:.4g} to {high:.4g} uA "
+                           f"for the {STEP_INPUT_UA:.4g} uA input step")
+
+    # take the overshoot at the highest point after the edge
+    span = (time >= STEP_EDGE_S) & (time <= STEP_SETTLED_S[1])
+    if span.sum() < 8:
+        raise MeasureError("too few time points after the edge")
+    peak = float(output[span].max())
+    _print("step_ua", step_ua)
+    _print("overshoot_pct", 100 * (peak - after) / (after - before))
+
+
 def _loop_margins(loops):
     _checked_log()
     for loop, figure in loops:
@@ -272,7 +336,7 @@ def cell_loops():
 
 def main(argv):
     steps = {"ac": ac, "boost": boost, "thd": thd, "noise": noise, "vce": vce, "check": check,
-             "startup": startup, "loops": loops, "cell_loops": cell_loops}
+             "startup": startup, "step": step, "loops": loops, "cell_loops": cell_loops}
     if len(argv) != 2 or argv[1] not in steps:
         sys.exit("usage: python3 -m naglad.post {" + "|".join(steps) + "}")
     print(f"post {argv[1]} in {os.environ.get('SIGNOFF_DIR', '.')}")

@@ -1,4 +1,8 @@
 """Tests of the bench scripts on raw files with known answers"""
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy import signal
@@ -321,3 +325,188 @@ def test_raw_reader_round_trip(tmp_path):
     write_raw(tmp_path / "x.raw", {"frequency": frequency, "h": 1 / (1 + 1j * frequency / 1e7)})
     data = read_raw(tmp_path / "x.raw")
     assert np.allclose(np.real(data["frequency"]), frequency)
+
+
+# picked figures and missing runs
+
+@pytest.mark.parametrize("line", [
+    "Note: Transient op started",
+    "Note: Transient op finished successfully",
+    "Warning: Dc solution failed",
+    "run simulation(s) aborted",
+    "doAnalyses: TRAN:  Timestep too small; time = 4.1e-08, timestep = 1.25e-20: trouble with node \"xdut.x5\"",
+])
+def test_check_run_fails_on_each_fallback_mark(run_dir, line):
+    print(f"a live bias with '{line[:40]}' in the log")
+    (run_dir / "run.log").write_text(f"{line}\n{GOOD_LOG}")
+    with pytest.raises(MeasureError):
+        post.check()
+
+
+def test_noise_script_reads_signal_at_the_tone(run_dir, capsys):
+    print("a response 6 dB higher at 10 MHz than at the 5 MHz tone")
+    frequency = np.logspace(6, 9, 601)
+    response = seventh_order(80e6, frequency) * np.where(frequency < 7e6, 1.0, 2.0)
+    write_raw(run_dir / "noise_ac.raw", {"frequency": frequency, "h": response})
+    noise_frequency = np.logspace(3, np.log10(300e6), 300)
+    write_raw(run_dir / "noise_spectrum.raw", {"frequency": noise_frequency,
+                                               "onoise_spectrum": np.full(noise_frequency.size, 10e-12)},
+              complex_data=False)
+    write_raw(run_dir / "noise_total.raw", {"onoise_total_q.xdut.xq1.qnpn13g2_ic": [1e-9]}, complex_data=False)
+    post.noise()
+    found = figures(capsys)
+    noise_rms = 10e-12 * np.sqrt(1e6 * found["fc_mhz"] - 1e3)
+    tone = abs(np.interp(np.log(5e6), np.log(frequency), np.abs(response)))
+    assert tone == pytest.approx(abs(seventh_order(80e6, np.array([5e6]))[0]), rel=1e-3)
+    expected = 20 * np.log10(0.5 * 330.1e-6 * tone / np.sqrt(2) / noise_rms)
+    assert found["dr_db"] == pytest.approx(expected, abs=0.05)
+
+
+def write_loop(run_dir, loop, pole, spread):
+    """Two runs of a two-pole loop; returns its exact return ratio."""
+    frequency = np.logspace(3, 10, 701)
+    s = 2j * np.pi * frequency
+    amplifier = 1000 / (1 + s / (2 * np.pi * pole)) / (1 + s / (2 * np.pi * spread * pole))
+    z = 0.1
+    probe_b = 1 / (1 + amplifier + z)
+    probe_current = 1 - z / (1 + amplifier + z)
+    write_raw(run_dir / f"loop_{loop}_v.raw", {"frequency": frequency, "va": probe_b - 1, "vb": probe_b})
+    write_raw(run_dir / f"loop_{loop}_i.raw", {"frequency": frequency, "ib": probe_current})
+    return frequency, amplifier / (1 + z)
+
+
+def test_loops_script_reads_each_loop_from_its_own_files(run_dir, capsys):
+    print("reference, input and expander loops with three different margins")
+    exact = {}
+    for loop, pole, spread in (("ref", 1e3, 1000), ("in", 1e5, 300), ("ep", 1e6, 100)):
+        frequency, gain = write_loop(run_dir, loop, pole, spread)
+        exact[loop], _ = phase_margin(frequency, gain)
+    margins = sorted(exact.values())
+    assert margins[1] - margins[0] > 5 and margins[2] - margins[1] > 5
+    post.loops()
+    found = figures(capsys)
+    for loop in ("ref", "in", "ep"):
+        assert found[f"{loop}_pm_deg"] == pytest.approx(exact[loop], abs=0.01)
+
+
+VCE_NETLIST = """
+.subckt inner c b e vss
+xq c b mid vss npn13G2 Nx=8
+rmid mid e 10
+.ends inner
+"""
+VCE_TOP = "xtop n1 n2 0 0 inner\nxq3 n1 n2 0 0 npn13G2 Nx=1\n"
+VCE_RUNS = ("vce_code0_boost0.raw", "vce_code0_boost3.raw", "vce_code0_square.raw",
+            "vce_code15_boost0.raw", "vce_code15_boost3.raw", "vce_code8_tone.raw")
+
+
+def write_vce_runs(run_dir, peaks):
+    """One run per name, its largest VCE (on xq3) given by peaks."""
+    (run_dir / "cells.spice").write_text(VCE_NETLIST)
+    (run_dir / "run.sp").write_text(VCE_TOP)
+    for name, peak in peaks.items():
+        write_raw(run_dir / name, {"time": [0.0, 1e-9, 2e-9], "v(n1)": [0.8, peak, 0.9],
+                                   "v(xtop.mid)": [0.2, 0.3, 0.2]}, complex_data=False)
+
+
+@pytest.mark.parametrize("largest", [VCE_RUNS[0], VCE_RUNS[-1]])
+def test_vce_script_takes_the_largest_run(run_dir, capsys, largest):
+    print(f"six vce runs, the largest in {largest}")
+    peaks = {name: 1.0 + 0.01 * index for index, name in enumerate(VCE_RUNS)}
+    peaks[largest] = 1.45
+    write_vce_runs(run_dir, peaks)
+    post.vce()
+    found = figures(capsys)
+    assert found["vce_max_v"] == pytest.approx(1.45)
+    assert found["hbt_count"] == 2
+
+
+@pytest.mark.parametrize("missing", VCE_RUNS)
+def test_vce_script_fails_on_a_missing_run(run_dir, missing):
+    print(f"vce runs without {missing}")
+    write_vce_runs(run_dir, {name: 1.2 for name in VCE_RUNS if name != missing})
+    with pytest.raises(MeasureError):
+        post.vce()
+
+
+# step bench
+
+STEP_LOG = "in0_ua = 338.488\niref_ua = 15.584\n"
+
+
+def second_order_step(time, amplitude, damping, natural_hz, at=40.5e-9, base=330e-6):
+    """Underdamped second-order response to an ideal step at the given time."""
+    elapsed = np.clip(time - at, 0, None)
+    omega = 2 * np.pi * natural_hz
+    damped = omega * np.sqrt(1 - damping ** 2)
+    ring = np.exp(-damping * omega * elapsed) * np.sin(damped * elapsed + np.arccos(damping))
+    return base + amplitude * (1 - ring / np.sqrt(1 - damping ** 2))
+
+
+def step_time():
+    generator = np.random.default_rng(3)
+    time = np.concatenate([[0.0], np.cumsum(generator.uniform(0.02e-9, 0.2e-9, 2500))])
+    return np.append(time[time < 200e-9], 200e-9)
+
+
+def test_step_script_on_second_order_step(run_dir, capsys):
+    print("second-order step of 75 uA, damping 0.6, 9.48 % overshoot")
+    time = step_time()
+    write_raw(run_dir / "step.raw", {"time": time, "iout": second_order_step(time, 75e-6, 0.6, 40e6)},
+              complex_data=False)
+    post.step()
+    found = figures(capsys)
+    assert found["step_ua"] == pytest.approx(75, abs=0.01)
+    assert found["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.6 / np.sqrt(1 - 0.36)), abs=0.02)
+
+
+@pytest.mark.parametrize("scale, reason", [(-1.0, "inverted"), (0.5, "outside"), (2.0, "outside")])
+def test_step_script_fails_on_wrong_sign_or_size(run_dir, scale, reason):
+    print(f"second-order step scaled by {scale}")
+    time = step_time()
+    write_raw(run_dir / "step.raw", {"time": time, "iout": second_order_step(time, scale * 75e-6, 0.6, 40e6)},
+              complex_data=False)
+    with pytest.raises(MeasureError, match=reason):
+        post.step()
+
+
+def test_window_mean_weighs_by_time():
+    print("a ramp sampled ten times as densely in its first half")
+    time = np.concatenate([np.linspace(0, 1, 101), np.linspace(1.1, 2, 10)])
+    assert post.window_mean(time, time, 0.25, 1.95) == pytest.approx(1.1, abs=1e-12)
+    assert post.window_mean(time, 3 - time, 0.0, 2.0) == pytest.approx(2.0, abs=1e-12)
+    with pytest.raises(MeasureError):
+        post.window_mean(time, time, 0.5, 2.5)
+
+
+def test_step_script_fails_without_raw(run_dir):
+    print("step run without step.raw")
+    with pytest.raises(MeasureError):
+        post.step()
+
+
+def test_step_script_fails_on_short_or_garbled_run(run_dir):
+    print("step run stopped at 150 ns, then cut short on disk")
+    time = step_time()
+    iout = second_order_step(time, 75e-6, 0.6, 40e6)
+    early = time < 150e-9
+    write_raw(run_dir / "step.raw", {"time": time[early], "iout": iout[early]}, complex_data=False)
+    with pytest.raises(MeasureError):
+        post.step()
+    write_raw(run_dir / "step.raw", {"time": time, "iout": iout}, complex_data=False)
+    data = (run_dir / "step.raw").read_bytes()
+    (run_dir / "step.raw").write_bytes(data[:-100])
+    with pytest.raises(ValueError):
+        post.step()
+
+
+@pytest.mark.parametrize("scale, code", [(1.0, 0), (-1.0, 1)])
+def test_step_command_exit_status(run_dir, scale, code):
+    print(f"python3 -m naglad.post step on a step scaled by {scale}")
+    time = step_time()
+    write_raw(run_dir / "step.raw", {"time": time, "iout": second_order_step(time, scale * 75e-6, 0.6, 40e6)},
+              complex_data=False)
+    result = subprocess.run([sys.executable, "-m", "naglad.post", "step"], cwd=Path(__file__).parent.parent,
+                            capture_output=True, text=True)
+    assert result.returncode == code, result.stderr
+    assert ("overshoot_pct = " in result.stdout) == (code == 0)
