@@ -12,13 +12,15 @@ xcodes fc0 fc1 fc2 fc3 b0 b1 0 naglad_codes code={code} boost={boost} level={vdd
 * bias chain of the filter
 xref vdd 0 idac ifix ilvl ref_loop ref_loop naglad_ref
 xdac vdd 0 vddd fc0 fc1 fc2 fc3 b0 b1 idac vpu vpk naglad_dac
-xbias vdd 0 vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset naglad_bias
+xbias vdd 0 vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset vrc vfc vcl naglad_bias
 xhold vpf vpu vpk vdd 0 naglad_hold
 
 * One E cell and the tap, each with its log-node bases on r0, where every log
-* node sits at DC. The tap's collectors return to the collector rail.
-xe r0 r0 vcr vpu vnu vdd 0 e_a e_b naglad_e_cell
-xt r0 r0 r0 r0 vcr vpk vpf vnf vcr vdd 0 t_a t_b naglad_tap_cell
+* node sits at DC. The tap's summing collectors return to vdd through a
+* cascode on vfc, as the output cascode holds isum in the filter.
+xe r0 r0 vcl vrc vpu vnf vdd 0 e_a e_b naglad_e_cell
+xt r0 r0 r0 r0 vrc vpk vpf vnf tsum vdd 0 t_a t_b naglad_tap_cell
+xmt vdd vfc tsum 0 sg13_hv_nmos w=40u l=0.45u ng=2 as=11p ad=11p ps=42u pd=42u
 
 * Each loop is closed again through a 0 V probe from its driving side a to its
 * driven side b. One run injects 1 V in series (b = a + 1), the other 1 A into b.

@@ -11,18 +11,18 @@ xm d vn s vss sg13_hv_nmos w=1u l=2u as=0.55p ad=0.55p ps=3.1u pd=3.1u
 * The gate line is the diode node itself and is filtered there, in the
 * current domain. A series resistor between a diode and its line collapses
 * the line under gmin stepping, so none is used.
-.subckt naglad_bias_pair vp vn vbe vdd vss
+.subckt naglad_bias_pair vp vn vbe vdd vss params: cw=82u
 xdp mp vp vdd naglad_psrc
 * 20u holds a 1.27 V gate-source drop at 41 uA, so the diode drain sits near 2 V like the loads
 xkp vp vbe mp vdd sg13_hv_pmos w=20u l=0.5u as=11p ad=11p ps=42u pd=42u
 * 10 pF against about 5 kohm at the diode node, near 3 MHz
-xcp vp vdd cap_cmim w=82u l=82u
+xcp vp vdd cap_cmim w={cw} l={cw}
 
 * one mirror from the PMOS diode, so vn follows vp without a replica chain
 xsp mn vp vdd naglad_psrc
 xkn vn vbe mn vdd sg13_hv_pmos w=20u l=0.5u as=11p ad=11p ps=42u pd=42u
 xdn vn vn vss naglad_nsrc
-xcn vn vss cap_cmim w=82u l=82u
+xcn vn vss cap_cmim w={cw} l={cw}
 .ends naglad_bias_pair
 
 * quiet level above r0
@@ -40,10 +40,10 @@ xr out r0 vss rppd w=0.5u l=18.6u
 xc out r0 cap_cmim w=115u l=115u
 .ends naglad_bias_level
 
-.subckt naglad_bias vdd vss vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset
+.subckt naglad_bias vdd vss vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset vrc vfc vcl
 
 * code lines, vpu straight from the DAC output
-xu vpu vnu vbe vdd vss naglad_bias_pair
+xu vpu vnu vbe vdd vss naglad_bias_pair cw=163u
 
 * boost line
 * eight units share I_k, so each carries I_k/8
@@ -137,9 +137,16 @@ xs15 r0 vnf vss naglad_nsrc
 xs16 r0 vnf vss naglad_nsrc
 * 20 pF
 xcr0 r0 vss cap_cmim w=115u l=115u
+* r0's sink side: a PMOS diode to vss, off at DC
+* The follower only sources, so current pushed into r0 beyond its sixteen
+* sinks lifts r0 freely. While the bias lines were still coming up in the
+* operating-point search, the compressor's shift diodes lifted r0 to 2.1 V
+* and the search failed at ss, 3.6 V, -40 C and at several -40 C codes. With
+* its body on vdd it moved r0 by under 2 mV at the corners run (ff, 125 C,
+* code 15, boost 3: 1.2543 V against 1.2558 V; ss, 125 C: 0.1 mV).
+xpr0 r0 vss vss vdd sg13_hv_pmos w=640u l=1u ng=32 as=176p ad=176p ps=720u pd=720u
 
-* collector rail
-* 600u holds the rail within about 0.2 V over the ladder's 1 to 5 mA of collector current
+* clamp level for the output section
 xfcr vdd ilvl vcr vss sg13_hv_nmos w=600u l=0.45u ng=30 as=117p ad=117p ps=632u pd=632u
 * two units keep the follower biased when the ladder draws nothing
 xb1 vcr vnf vss naglad_nsrc
@@ -150,6 +157,57 @@ xcvcr vcr vss cap_cmim w=82u l=82u
 * the collector level that no signal current reaches
 xset vset r0 vpf vdd vss naglad_bias_level
 xcg vcg r0 vpf vdd vss naglad_bias_level
+
+* reference cascode gate line, gr0 through a filter
+* vrc = gr0 = r0 + VGS(xfol), so each E-cell and tap reference collector
+* sits at r0 + VGS(xfol) - VGS(cascode), near its base level, and every
+* reference keeps about one VBE of VCE at each corner. The line follows the
+* reference core, so it is dead while the core is: built as a diode stack fed
+* from the fixed line and standing on r0, it held the E-cell cascodes on
+* while the bias was still off during the operating-point search, and the
+* whole filter found no operating point (design notes).
+* 32 kohm and 10 pF, 0.5 MHz, keep the cascode gates' kickback off gr0
+xrvr gr0 vrc vss rppd w=0.5u l=62u
+xcrc vrc vss cap_cmim w=82u l=82u
+
+* E-cell clamp gate line, a copy of r0 from its own follower on gr0
+* r0 itself rose to 2.19 V while the bias was still off during the
+* operating-point search (ff, -40 C), which turned every clamp hard on and the
+* search failed; the copy is dead until gr0 comes up.
+* 105u at two units, the r0 follower's density (840u at sixteen)
+xfcl vdd gr0 vcl vss sg13_hv_nmos w=105u l=1u ng=8 as=21p ad=21p ps=115u pd=115u
+xcl1 vcl vnf vss naglad_nsrc
+xcl2 vcl vnf vss naglad_nsrc
+
+* follower cascode gate line, r0 + VBE + VGS, the followers' own stack
+* Every follower and injection HBT has its base one VBE above its emitter,
+* which sits near r0, so its collector must follow r0 + VBE. An npn pair at
+* one unit stands for that base level, VT*ln(Io/unit) below it, and a 240u
+* diode at I_out0 has the density of the 240u follower cascodes at code 8.
+* The diode's current returns through xfr, so only the unit xff crosses the
+* npn pair into r0.
+xfp1 vfc vpf vdd naglad_psrc
+xfp2 vfc vpf vdd naglad_psrc
+xfp3 vfc vpf vdd naglad_psrc
+xfp4 vfc vpf vdd naglad_psrc
+xfp5 vfc vpf vdd naglad_psrc
+xfp6 vfc vpf vdd naglad_psrc
+xfp7 vfc vpf vdd naglad_psrc
+xfp8 vfc vpf vdd naglad_psrc
+xfm vfc vfc sf vss sg13_hv_nmos w=240u l=0.45u ng=12 as=66p ad=66p ps=270u pd=270u
+xfr1 sf vnf vss naglad_nsrc
+xfr2 sf vnf vss naglad_nsrc
+xfr3 sf vnf vss naglad_nsrc
+xfr4 sf vnf vss naglad_nsrc
+xfr5 sf vnf vss naglad_nsrc
+xfr6 sf vnf vss naglad_nsrc
+xfr7 sf vnf vss naglad_nsrc
+xfr8 sf vnf vss naglad_nsrc
+xff sf vpf vdd naglad_psrc
+* base-level replica, two instances of Nx=8 as in each follower
+xfd1 sf sf r0 vss npn13G2 Nx=8
+xfd2 sf sf r0 vss npn13G2 Nx=8
+xcfc vfc vss cap_cmim w=40u l=40u
 
 * wire load
 cw1 vpu vdd 30f

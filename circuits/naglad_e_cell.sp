@@ -4,7 +4,7 @@
 * x - VBE(Io) through the Enz-Punzenberger loop, so the sink's own signal
 * current never modulates the reference. The parent joins loop_sense and
 * loop_drive; a testbench breaks the loop there.
-.subckt naglad_e_cell x b vcr vpu vnu vdd vss loop_sense loop_drive
+.subckt naglad_e_cell x b vcl vrc vpu vnf vdd vss loop_sense loop_drive
 * loop reference, same density as the sink
 * Nx=16 keeps re*I below 0.05 VT at code 15
 xqe1 c x d vss npn13G2 Nx=8
@@ -14,10 +14,10 @@ xqs1 x b d vss npn13G2 Nx=8
 xqs2 x b d vss npn13G2 Nx=8
 
 * reference collector cascode
-* It holds the reference near vcr - VGS whatever the loop node does, which
-* would otherwise saturate it when hot and overstress it when cold.
-* wide, so its VGS stays low up to Io(15)
-xmc k vcr c vss sg13_hv_nmos w=80u l=0.45u ng=4 as=22p ad=22p ps=90u pd=90u
+* vrc is gr0, r0 plus the r0 follower's VGS, so c sits at r0 plus that VGS
+* less this device's VGS at Io: the reference keeps 0.57 V to 0.81 V of VCE
+* at code 15 over fast, tt and slow (cell_loops runs).
+xmc k vrc c vss sg13_hv_nmos w=80u l=0.45u ng=4 as=22p ad=22p ps=90u pd=90u
 
 * Io into the loop node
 xp1 k vpu vdd naglad_psrc
@@ -29,20 +29,35 @@ xp6 k vpu vdd naglad_psrc
 xp7 k vpu vdd naglad_psrc
 xp8 k vpu vdd naglad_psrc
 
-* loop follower, Io/8
-* A second unit added about 7 degrees of margin, but in a full-scale input
-* step it pulled loop_sense down so fast that the follower saw 1.62 V (fast).
-xqf vcr k loop_sense vss npn13G2 Nx=2
-xnf loop_sense vnu vss naglad_nsrc
+* loop follower at two fixed units
+* Its emitter drives the loop device's base directly: a 1.8 kohm level shift
+* there, bypassed by 0.15 pF, made a pole with that base near the crossover
+* and raised group delay at fast, code 15 from 7.8 % to 9.5 %. Four units
+* instead of two left a bench without an operating point.
+xqf cf k loop_sense vss npn13G2 Nx=2
+* cascode on vrc, so cf sits near k at DC (base-collector within about
+* 0.3 V of zero at every corner) and can rise no higher than vrc less a
+* threshold when the follower turns off; on vfc it reached 2.06 V of VCE on
+* the square wave's edge at fast (vce bench)
+xmf vdd vrc cf vss sg13_hv_nmos w=40u l=0.45u ng=2 as=20p ad=20p ps=82u pd=82u
+* clamp, off at DC: a threshold under vcl (r0's level), it holds loop_sense
+* up when the follower turns off on a fast edge; with the vrc cascode alone
+* the follower still saw 1.58 V of VCE there
+xcl vdd vcl loop_sense vss sg13_hv_nmos w=2u l=0.45u as=1.1p ad=1.1p ps=5.1u pd=5.1u
+xnf1 loop_sense vnf vss naglad_nsrc
+xnf2 loop_sense vnf vss naglad_nsrc
 
-* loop device, 2 Io at 0.4 V drain
-xmf d loop_drive vss vss sg13_hv_nmos w=40u l=0.45u ng=2 as=20p ad=20p ps=82u pd=82u
+* loop device, npn sink at 2 Io
+* Its gm follows Io, so the loop's crossover scales with the cutoff at every
+* code, and it needs only a VCE of 0.25 V where an hv NMOS at 2 Io(15) ran
+* into triode with d near 0.4 V.
+xqd1 d loop_drive vss vss npn13G2 Nx=8
+xqd2 d loop_drive vss vss npn13G2 Nx=8
 
 * loop compensation
-* 0.25 pF on k sets the crossover near 860 MHz at code 8 with 55 degrees of
-* margin, and 48 to 60 degrees over the codes and corners. On its own device
-* capacitance the loop crossed near 2.6 GHz with no margin and oscillated.
-xck k vss cap_cmim w=12.9u l=12.9u
+* 1.5 pF: 45.8 deg at fast, code 15 and 74 to 80 deg at code 0
+* (cell_loops); 0.5 pF gave 36.7 deg there, 1.0 pF 34 deg without the shift
+xck k vss cap_cmim w=31.6u l=31.6u
 
 * wire load
 cwk k vss 5f

@@ -15,9 +15,14 @@
 xtb bias vss vdd vdd sg13_hv_pmos w=0.5u l=40u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xdb bias bias vss vss sg13_hv_nmos w=2u l=1u as=1.1p ad=1.1p ps=5.1u pd=5.1u
 
-* 20 pF and 1 Mohm, 20 us: rise sits about 0.6 V above bias on a 100 us ramp to 3.3 V
+* 20 pF and about 1 Mohm, 20 us: rise sits about 0.6 V above bias on a 100 us ramp to 3.3 V
 xc vdd rise cap_cmim w=115u l=115u
-xr rise bias vss rhigh w=0.5u l=370u
+* The resistor is a long hv NMOS in triode with its gate on vdd. An rhigh
+* resistor there (rhigh, 0.5u by 370u) lifted rise 0.39 V above bias while
+* the operating-point search stepped gmin near 1e-7 S, which turned the hold
+* on and cut every code line off in the middle of the search; from there the
+* search found no operating point (cell_loops at slow, code 15).
+xr rise vdd bias vss sg13_hv_nmos w=0.5u l=100u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
 * twice xdb, so the hold needs no more than a few tens of millivolts of rise
 xm hold rise vss vss sg13_hv_nmos w=4u l=1u as=2.2p ad=2.2p ps=9.1u pd=9.1u

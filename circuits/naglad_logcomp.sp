@@ -1,6 +1,6 @@
 * Naglad input log compressor
 
-.subckt naglad_logcomp iin in_sense in_drive x1 r0 vcr vset vpu vnu vpf vnf vdd vss
+.subckt naglad_logcomp iin in_sense in_drive x1 r0 vfc vset vpu vnu vpf vnf vdd vss
 
 * input bias I_in0
 xbias1 iin vpf vdd naglad_psrc
@@ -21,11 +21,13 @@ xqin3 iin b ve vss npn13G2 Nx=8
 
 * injection into x1
 * Nx=40 keeps re*I below 0.05 VT at code 15 and -40 C
-xqj1 vcr b x1 vss npn13G2 Nx=8
-xqj2 vcr b x1 vss npn13G2 Nx=8
-xqj3 vcr b x1 vss npn13G2 Nx=8
-xqj4 vcr b x1 vss npn13G2 Nx=8
-xqj5 vcr b x1 vss npn13G2 Nx=8
+xqj1 cj b x1 vss npn13G2 Nx=8
+xqj2 cj b x1 vss npn13G2 Nx=8
+xqj3 cj b x1 vss npn13G2 Nx=8
+xqj4 cj b x1 vss npn13G2 Nx=8
+xqj5 cj b x1 vss npn13G2 Nx=8
+* cascode on vfc at the ladder followers' density
+xmj vdd vfc cj vss sg13_hv_nmos w=480u l=0.45u ng=24 as=132p ad=132p ps=540u pd=540u
 
 * shift r0 up by VBE(2 Io)
 * same count and current as the injection, so the two track at every code
@@ -87,7 +89,8 @@ xref8 k vpf vdd naglad_psrc
 * at 125 C, where two VBE alone would leave it near zero. The npn sink is five times
 * faster than an hv NMOS, and this loop must hold ve well past 440 MHz because any
 * signal current that reaches xqr shows up as gain error in the injection.
-xqf vcr k g1 vss npn13G2 Nx=4
+xqf cf k g1 vss npn13G2 Nx=4
+xmf vdd vfc cf vss sg13_hv_nmos w=40u l=0.45u ng=2 as=11p ad=11p ps=42u pd=42u
 xrshift g1 g2 vss rppd w=1u l=7u
 xcshift g1 g2 cap_cmim w=20u l=20u
 xfollow1 g2 vnf vss naglad_nsrc
@@ -103,7 +106,8 @@ xck k vss cap_cmim w=14u l=14u
 xrsense iin in_drive vss rppd w=2u l=0.5u
 
 * input loop amplifier
-xqa1 vcr in_sense tail vss npn13G2 Nx=4
+xqa1 ca in_sense tail vss npn13G2 Nx=4
+xma vdd vfc ca vss sg13_hv_nmos w=40u l=0.45u ng=2 as=11p ad=11p ps=42u pd=42u
 xqa2 a vset tail vss npn13G2 Nx=4
 xtail1 tail vnf vss naglad_nsrc
 xtail2 tail vnf vss naglad_nsrc

@@ -1,6 +1,6 @@
 * Naglad output section
 
-.subckt naglad_out x7 u6 isum iout r0 vcr vcg vpu vnu vpf vnf vdd vss ep_sense ep_drive
+.subckt naglad_out x7 u6 isum iout r0 vcr vfc vcg vpu vnu vpf vnf vdd vss ep_sense ep_drive
 
 * C7 unit array
 * 16 units give 52.13 pF. The devices on x7 add 0.36 to 0.42 pF at fc, which
@@ -24,8 +24,9 @@ xc7p x7 vss cap_cmim w=46.55u l=46.55u
 
 * L6 source into x7
 * Nx=16 at Io, the size and current of the up-shift diode on u6
-xqs1 vcr u6 x7 vss npn13G2 Nx=8
-xqs2 vcr u6 x7 vss npn13G2 Nx=8
+xqs1 cs u6 x7 vss npn13G2 Nx=8
+xqs2 cs u6 x7 vss npn13G2 Nx=8
+xms vdd vfc cs vss sg13_hv_nmos w=240u l=0.45u ng=12 as=66p ad=66p ps=270u pd=270u
 
 * RL sink of Io
 xrl1 x7 vnu vss naglad_nsrc
@@ -69,7 +70,8 @@ xck k vss cap_cmim w=18u l=18u
 
 * loop follower
 * Four units keep the follower's pole at ep_sense well above the crossover.
-xqf vcr k ep_sense vss npn13G2 Nx=2
+xqf cf k ep_sense vss npn13G2 Nx=2
+xmf vdd vfc cf vss sg13_hv_nmos w=40u l=0.45u ng=2 as=11p ad=11p ps=42u pd=42u
 xfb1 ep_sense vnf vss naglad_nsrc
 xfb2 ep_sense vnf vss naglad_nsrc
 xfb3 ep_sense vnf vss naglad_nsrc
@@ -87,9 +89,10 @@ xmc iout cascode_gate isum vss sg13_hv_nmos w=40u l=0.45u ng=2 as=13.6p ad=7.6p 
 * The follower at the pair's density puts replica at vcg - VBE, and the
 * one-eighth NMOS diode adds the cascodes' gate-source voltage, so isum and ref
 * sit at vcg - VBE and both HBTs hold vcg - r0 at every corner.
-xrq1 vcr vcg replica vss npn13G2 Nx=2
-xrq2 vcr vcg replica vss npn13G2 Nx=2
-xrq3 vcr vcg replica vss npn13G2 Nx=2
+xrq1 cr vcg replica vss npn13G2 Nx=2
+xrq2 cr vcg replica vss npn13G2 Nx=2
+xrq3 cr vcg replica vss npn13G2 Nx=2
+xmrq vdd vfc cr vss sg13_hv_nmos w=20u l=0.45u as=11p ad=11p ps=42u pd=42u
 xrs1 replica vnf vss naglad_nsrc
 xrs2 replica vnf vss naglad_nsrc
 xrp cascode_gate vpf vdd naglad_psrc

@@ -5,12 +5,13 @@
 * reference (base r0, 15 emitters) runs at I_k = k*135.4 uA. The taps' DC
 * cancels, so the output DC does not move with the boost code.
 * The parent joins loop_sense and loop_drive; a testbench breaks the loop there.
-.subckt naglad_tap_cell x5 x6 x7 r0 vcr vpk vpf vnf isum vdd vss loop_sense loop_drive
+.subckt naglad_tap_cell x5 x6 x7 r0 vrc vpk vpf vnf isum vdd vss loop_sense loop_drive
 * reference, 8 + 7 emitters
 xqr1 ct r0 et vss npn13G2 Nx=8
 xqr2 ct r0 et vss npn13G2 Nx=7
-* collector cascode holds the reference near 0.5 V at every boost code
-xmc kt vcr ct vss sg13_hv_nmos w=10u l=0.45u as=5.5p ad=5.5p ps=21u pd=21u
+* collector cascode on vrc holds ct near r0
+* 40u puts I_k at boost code 3 near the density of the vrc replica
+xmc kt vrc ct vss sg13_hv_nmos w=40u l=0.45u ng=2 as=11p ad=11p ps=42u pd=42u
 xp1 kt vpk vdd naglad_psrc
 xp2 kt vpk vdd naglad_psrc
 xp3 kt vpk vdd naglad_psrc
@@ -24,7 +25,10 @@ xp8 kt vpk vdd naglad_psrc
 * k near 0.01, under 0.1 dB at cutoff.
 xpt kt vpf vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 * loop follower lifts the loop node one VBE above the loop device's gate
-xqf vcr kt loop_sense vss npn13G2 Nx=2
+xqf cf kt loop_sense vss npn13G2 Nx=2
+* collector cascode on vrc: the follower's base kt sits only one VBE above the
+* loop device's gate, so vfc would leave it 1.41 V of VCE at ff, -40 C
+xmf2 vdd vrc cf vss sg13_hv_nmos w=10u l=0.45u as=5.5p ad=5.5p ps=21u pd=21u
 xnf loop_sense vnf vss naglad_nsrc
 xmf et loop_drive vss vss sg13_hv_nmos w=20u l=0.45u as=11p ad=11p ps=42u pd=42u
 * 0.1 pF on kt gives the loop 59 to 61 degrees of margin at boost code 3 over
@@ -39,8 +43,8 @@ xq6 isum x6 et vss npn13G2 Nx=7
 * V5 tap, inverted by a short degenerated mirror
 xq5a c5 x5 et vss npn13G2 Nx=8
 xq5b c5 x5 et vss npn13G2 Nx=7
-* cascode keeps the tap's VCE near 0.5 V
-xmc5 p5 vcr c5 vss sg13_hv_nmos w=20u l=0.45u as=11p ad=11p ps=42u pd=42u
+* cascode on vrc holds c5 near r0
+xmc5 p5 vrc c5 vss sg13_hv_nmos w=20u l=0.45u as=11p ad=11p ps=42u pd=42u
 * gm/I near 5 with 0.73 kohm, pole well above 20 fc(15)
 xrd vdd sd vdd rppd w=1u l=2.8u
 xrs vdd so vdd rppd w=1u l=2.8u

@@ -268,7 +268,7 @@ hold:
   leaves it off: the whole-filter transient at tt stops at 204 µs on a
   300 µs ramp and at 691 µs on a 1 ms ramp, and a step from 3.0 V to 3.6 V in
   1 µs at slow turns it on again, with the output at zero for 36 µs (schematic
-  review runs, design review R29 and R30). Not fixed: a hold released by the
+  review runs, design review D4 and D5). Not fixed: a hold released by the
   supply's level, armed once per power-up, is left for the slow-ramp row.
 
 E-cell and tap loops had no phase margin
@@ -316,6 +316,8 @@ runs).
 
 E-cell references at code 15 near saturation
 --------------------------------------------
+
+Superseded: the references' cascodes now stand on vrc (entry "Collector levels at slow, 125 °C" below); gd_variation at fast, code 15 now reads 7.64 %.
 
 At code 15 the E-cell references sit at VCE 0.16 V at tt, 0.12 V at slow and
 0.16 V at fast, with 0.5 V to 0.7 V forward on the base-collector junction
@@ -407,6 +409,8 @@ vce run).
 Fast and -40 °C had no operating point
 --------------------------------------
 
+Superseded: it now converges (entry "Fast and -40 °C operating point" below).
+
 The fc_low and fc_high rows run fast (ff, bcs, 3.6 V) at -40 °C as well. Ten
 of twelve mismatch samples there reached no operating point within the
 bench's four minutes. The nominal circuit at ff, bcs and -40 °C converges at
@@ -417,6 +421,8 @@ unconverged (hand decks at code 0). Not fixed; it stands in the fc_low and fc_hi
 
 Slow corner collapses at 125 °C, code 15
 ----------------------------------------
+
+Superseded: fixed by the collector levels and 16 µm units (entry "Collector levels at slow, 125 °C" below).
 
 The fc_high row runs slow (ss, wcs, 3.0 V) at 125 °C too, and there every
 sample gave 45 MHz to 51 MHz. A hand operating point of the nominal circuit
@@ -499,4 +505,174 @@ at the output at code 8 against 1.5 (a block estimate; dynamic range is
 fails under them, so they are recorded here instead. The E-cell loops likewise keep 49° to
 60° at every code and corner against the 60° loop budget (51.8° at tt, code
 0; 49.4° at fast, -40 °C, 3.6 V, code 0, from a schematic review run), while
-ecell_loop_pm asks 45°.
+ecell_loop_pm asks 45°. With the npn loop device of the third revision they
+keep 74° to 80° at code 0 and 45.8° to 48.2° at code 15 (``signoff sim``
+cell_loops runs), further from the budget at code 15.
+
+The entries below come from the third revision (collector levels). Their
+operating points are whole-filter hand decks with the kit's corner libraries
+(ss, wcs, 3.0 V and ff, bcs, 3.6 V unless an entry says otherwise), and
+their figures ``signoff sim`` runs without mismatch samples where named.
+
+Collector levels at slow, 125 °C
+--------------------------------
+
+Failure: at ss, 3.0 V, 125 °C, code 15 the filter cut off at 33.15 MHz with
+-25.9 dB of gain (design review). Cause: the six E-cell loop followers had
+their collectors on vcr, 0.245 V above r0 there, and the reference cascodes
+their gate on vcr, so the followers sat at VCE 7 to 11 mV, k railed at
+2.21 V and the references sat at VCE 0.02 to 0.04 V; the unit sources
+(4 µm PMOS) needed their gate 2.32 V under vdd and sagged under the replica
+stacks. Fix: every collector level now follows the level of the HBT under it.
+
+- The E-cell and tap reference cascodes take their gate from vrc, gr0
+  through a 32 kΩ, 10 pF filter. gr0 is r0 plus the r0 follower's VGS, so
+  each reference collector sits at r0 + VGS(follower) - VGS(cascode), near
+  its own base.
+- The ladder followers, the compressor's injection and the output's L6
+  source sit under their own cascodes on vfc, now r0 + VBE + VGS: a pair of
+  Nx = 8 npn diodes at one unit stands for the followers' base level, and a
+  240 µm diode at I_out0 for the 240 µm cascodes (480 µm for the injection at
+  2 Io). The 10.2 kΩ resistor that gave a fixed 0.42 V drop left the
+  followers 0.45 V forward on their base-collector junction at ff, -40 °C.
+- The E-cell loop follower and the tap's loop follower sit under cascodes on
+  vrc, because their bases (k, kt) stand on ground, not on r0.
+- The unit source is 16 µm wide (4 µm before), which needs its gate 1.34 V to
+  1.37 V under vdd at 125 °C.
+
+Run: whole-filter operating points at 54 points (tt, slow and fast at 27 °C,
+-40 °C and 125 °C, codes 0, 8 and 15, boost codes 0 and 3, and 3.6 V at tt,
+slow and fast) all converge from zero in 18 s to 36 s each. ``signoff sim`` ac
+runs: slow, 125 °C, code 15: 118.8 MHz and +0.91 dB (before the later
+changes below); slow, code 15 (-40 °C): 116.4 MHz, -0.07 dB; tt, 125 °C,
+code 15: 134.4 MHz, +0.71 dB. The headroom table below gives every branch
+at the two ends.
+
+Gate lines standing on r0 stopped the operating point
+-----------------------------------------------------
+
+Failure: with the reference cascode gates on a replica stack (eight fixed
+units into an 80 µm diode standing on r0), the whole filter reached no
+operating point at tt, code 8: dynamic gmin, true gmin and source stepping
+failed and the transient fallback stopped. An ideal source r0 + 0.3 V to
+r0 + 1.0 V on the same gates failed alike, and so did a stack on a copy of
+r0. Cause, found by running the same deck with gshunt held at 1e-4 to
+1e-5 S: there the reference's gate lines are pulled to ground, every PMOS
+source is fully on, gr0 is 0 V and r0 is held at 1.22 V by the compressor's
+shift diodes. A line that stands on r0 (or is fed by those fully-on units)
+keeps every E-cell cascode on in that state, and the search could not
+follow the jump when the reference took over near 1e-5 S. A line that
+follows gr0 (ideal gr0 - 0.3 V, or vcr) is dead in that state, and the same
+E cells converged. Fix: vrc is gr0 through a filter (previous entry).
+
+Hold resistor and one-sided r0 in the operating-point search
+------------------------------------------------------------
+
+Failure: after the collector-level changes, cell_loops at slow, code 15, and
+whole-filter operating points at tt and ff at -40 °C and at ss, 3.6 V,
+-40 °C found no operating point, while nearby cases converged. Causes, each
+from gshunt-held runs: (1) the hold's 1 MΩ rhigh resistor lifted its node
+rise 0.39 V above bias at gshunt 1e-7 S, where an ideal 1 MΩ resistor kept it
+0.17 V below, which turned the hold on and cut every code line off in the
+middle of the search; (2) r0's follower only sources, and while the bias
+was still coming up the compressor's shift diodes lifted r0 to 2.1 V, which
+turned the E-cell clamps (next entries) hard on when their gate was r0.
+Fixes: the hold's resistor is a long hv NMOS in triode, gate on vdd (0.5 µm
+by 100 µm); r0 has a sink side, a 640 µm PMOS diode to vss with its body on
+vdd, off at DC (r0 moved under 2 mV at ff, 125 °C and ss, 125 °C); the
+clamps take their gate from vcl, a copy of r0 made by its own follower on
+gr0, dead until gr0 comes up. Run: the 54-point sweep of the previous entry,
+all converged after these changes; with the hold changed but the clamps on r0
+and no sink side, 14 of 54 failed (every -40 °C case at tt and ff, and two at
+ss, 3.6 V). Only the first cause was confirmed by a direct replacement (the
+ideal resistor); the second by the sink side and the clamp line curing it.
+
+Source-unit width coupled the signal into the code lines
+--------------------------------------------------------
+
+Failure: with the 16 µm units, gd_variation at tt, code 8 rose from 6.7 %
+to 10.0 % and fc fell from 89.7 MHz to 86.4 MHz (``signoff sim`` ac runs),
+with the extra delay below 0.1 fc. Cause: each unit's gate-drain capacitance
+grew four times, and the signal on the nodes the units feed (the up-shift
+nodes, the loop nodes, x nodes through the sinks) reached the shared gate
+lines, whose 10 pF and unit-diode impedance put a pole near a few
+megahertz; the lines then moved every unit's current, a low-frequency
+doublet. A 200 pF ideal capacitor on vpu gave 7.0 %. Fix: the code lines'
+bias pair carries 40 pF on vpu and on vnu (10 pF before): 5.8 % at tt,
+code 8 with both, 7.1 % with vpu alone. The fixed lines keep 10 pF.
+
+E-cell loop speed at fast, code 15
+----------------------------------
+
+Failure: gd_variation at fast, code 15 was 11.25 % (design review). With the
+npn loop device (a sink at 2 Io whose gm follows the code) and 1.5 pF on k,
+it read 9.5 %; 0.5 pF gave 7.1 % but 36.7° of margin. Cause: a 1.8 kΩ level
+shift between the follower and the loop device's base, bypassed by 0.15 pF,
+made a pole with that base near the crossover. Fix: no shift (k is two VBE
+above ground, which keeps the reference cascode 0.4 V or more of VDS), the
+loop device as two Nx = 8 instances at 2 Io, 1.5 pF on k. Runs
+(``signoff sim``): gd_variation at fast, code 15 7.64 %, code 8 6.07 %;
+ecell_loop_pm 45.8° at fast, code 15, 46.8° at tt, code 15, 48.2° at slow,
+code 15, 74° to 80° at code 0. A follower at four units, or a single Nx = 4
+loop device, each left a bench without an operating point and were not kept.
+
+Square-wave VCE on the E cells
+------------------------------
+
+Failure: with the E-cell follower's cascode on vfc, vce_max at fast read
+2.065 V on the square wave's edge (``signoff sim`` vce run), at the follower
+xqf: when the follower turns off, its collector rises to vfc less a
+threshold while its emitter falls. Attempts: cascode gate on vrc, 1.577 V
+(same device); vrc and a clamp NMOS holding loop_sense a threshold under
+r0's level, 1.429 V, now at an E-cell reference (xqe1) on the same edge. At
+slow, 3.6 V the worst is 1.455 V at the compressor's xqa1 on that edge, and
+at tt 1.327 V. The row (1.5 V) is met at every corner; the 100 mV margin is
+not at slow and fast, after three recorded attempts.
+
+Fast and -40 °C operating point
+-------------------------------
+
+The operating points at ff, bcs, 3.6 V, -40 °C, codes 0 and 15 now converge
+from zero in 22 s to 25 s (hand decks), as do all six code and boost
+cases there. "temperature limiting function received NaN" still appears on
+the first Newton pass at every corner and is harmless; dynamic gmin stepping
+then completes. Which of the changes above removed the earlier failure was
+not isolated.
+
+Headroom table
+--------------
+
+Run 1 is ss, wcs, 3.0 V, 125 °C, code 15; run 2 is ff, bcs, 3.6 V, -40 °C,
+code 15; both at boost code 0, from ``signoff sim`` runs of the headroom
+bench (a whole-filter operating point with every MOS's ids, vds, vdss and
+vgs saved, and one probe unit on each source line with its output 2 V from
+its rail). Each row is the worst device of its kind in a block: MOS VDS
+against the kit's VDSsat, HBT VCE against 1.4 V, VBC of a conducting HBT
+against 0.5 V forward, and each source unit's current against its line's
+probe. **short** marks a device past its limit. The boost line vpk is off at
+boost code 0, so its units are not compared.
+
+What the table shows short, and why it stands:
+
+- The sink units read 1 % to 3 % under their probe at 1.5 V (the x nodes
+  sit near 1.1 V): the unit's own output conductance, common to every sink
+  on a line. The E-cell loop sinks at slow, 125 °C sit at their VDSsat
+  (0.58 V against 0.61 V) and read 8 % low, the tap's loop sink 35 % low at
+  0.25 V; both only bias a follower inside a loop.
+- The vfc stack's units at slow, 125 °C have 0.26 V against 0.39 V and read
+  10.6 % low, which lowers vfc by a few tens of millivolts; the followers
+  under it keep VCE 0.48 V or more.
+- The DAC's boost sinks at slow, 125 °C (0.21 V against 0.32 V) and its
+  steering switches at both ends sit at their VDSsat. Their effect on the
+  boost current at slow, 125 °C was not measured (boost_max runs at slow,
+  -40 °C, where it reads 6.89 dB at code 0).
+- The bias pair's cascodes (xkn at slow, 125 °C; xkp at fast, -40 °C) are in
+  triode; they only hold the pair's diode node.
+- The reference's output cell to ilvl (xo3) has its cascode in triode at
+  slow, 125 °C (0.07 V against 0.59 V), so ilvl and the clamp level vcr
+  built on it sit lower there; vrc now comes from gr0, not from ilvl.
+
+Every HBT keeps VCE at most 1.4 V and VBC at most 0.5 V forward at both
+ends.
+
+.. include:: headroom_table.rst

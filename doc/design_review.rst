@@ -4,7 +4,10 @@ Design review
 The plan was broken by reading before any circuit was drawn. Each row gives
 the case that failed, its severity, the fix now in the design, and the bench
 or row that covers it. "Pending" means the covering bench or row is listed in
-``signoff/pending`` and does not hold yet.
+``signoff/pending`` and does not hold yet. Rows R1 to R25 and R26 to R42
+follow the numbering of the design review; rows D1 to D8 are the project's
+own findings while building the first cut's start-up and loops (numbered R26
+to R33 before the design review's later findings took those numbers).
 
 Findings on the plan
 --------------------
@@ -276,7 +279,7 @@ again means that the covering row is listed in ``signoff/pending``.
        0.12 V to 0.16 V at every corner, and at 125 °C this spoils the
        group delay (design notes).
      - gain, fc_low and fc_high at fast
-   * - R26
+   * - D1
      - Every E-cell loop crossed near 2.6 GHz with no phase margin, and a
        lone E cell oscillated after a kick. The filter's own benches step too
        coarsely to show it; the supply-ramp transient did.
@@ -285,13 +288,13 @@ again means that the covering row is listed in ``signoff/pending``.
        (a second follower unit added margin but let the follower see 1.62 V
        in a full-scale step).
      - ecell_loop_pm on ``benches/cell_loops.cir``
-   * - R27
+   * - D2
      - The boost tap's loop had 13° to 22° of phase margin.
      - serious
      - 0.1 pF on its loop node: 59° to 61° at boost code 3 over the
        corners.
      - tap_loop_pm on ``benches/cell_loops.cir``
-   * - R28
+   * - D3
      - During a supply ramp every loop railed near 1.7 V of supply, and the
        whole-filter transient stopped there.
      - serious
@@ -318,7 +321,7 @@ the E cells have 0.25 pF and a follower at Io/8.
      - Severity
      - Fix
      - Covered by
-   * - R29
+   * - D4
      - The hold reacts to the supply's slope, not its level, so it stays off
        on ramps slower than about 150 µs. At tt, code 8 the whole-filter ramp
        stops at 204 µs (2.25 V) on a 300 µs ramp and at 691 µs (2.28 V) on a
@@ -328,7 +331,7 @@ the E cells have 0.25 pF and a follower at Io/8.
        plus a delay) is the suggested fix; a detector-driven hold broke the
        operating point before (design notes).
      - startup_slow (pending, not built)
-   * - R30
+   * - D5
      - A supply step within the rated range turns the hold on again. At slow
        a step from 3.0 V to 3.6 V in 1 µs drops the output from 225.6 µA to
        0 for 36 µs, after which it recovers.
@@ -336,7 +339,7 @@ the E cells have 0.25 pF and a follower at Io/8.
      - None yet. A latch that arms the hold once per power-up is the
        suggested fix.
      - no row (the specification has no supply-step row)
-   * - R31
+   * - D6
      - With one hold for all three lines, the fixed line came back to 85 %
        while the code line was still at 0.7 %, so the release order was left
        to the switch currents.
@@ -345,7 +348,7 @@ the E cells have 0.25 pF and a follower at Io/8.
        after the fixed lines, the order that passed with ideal sources (the
        reverse order stopped the transient).
      - startup
-   * - R32
+   * - D7
      - The E-cell loop margin dipped to 43.5° at 0.5 % of the code-8
        current, which the lines pass only while they come up; the cell's
        comment claimed 46° at 1.5 %.
@@ -353,7 +356,7 @@ the E cells have 0.25 pF and a follower at Io/8.
      - The comment now states only the figures of the codes. The loop does
        not oscillate there.
      - ecell_loop_pm (at the codes only)
-   * - R33
+   * - D8
      - The E-cell loop misses the architecture's 60° loop budget at every
        code below 15 (49.4° at fast, -40 °C, 3.6 V, code 0; 51.8° at tt,
        code 0).
@@ -361,3 +364,139 @@ the E cells have 0.25 pF and a follower at Io/8.
      - None; the row asks 45°. Recorded with the other missed budgets in
        the design notes.
      - ecell_loop_pm
+
+Review of the repaired filter and of the third revision
+-------------------------------------------------------
+
+These are the design review's findings R26 to R42, in the project's words,
+with the state of each in this revision. Figures named "nominal" come from
+``signoff sim`` runs without mismatch samples; the mismatch rows are run
+with their samples only by the whole sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - Under mismatch the passband gain follows the output DC (-3.64 to
+       +2.46 dB over 12 samples at tt, code 8), moved by the E-cell pairs
+       and the compressor.
+     - blocking
+     - Not built yet: an output level loop on a replica of the expander.
+     - gain with its samples (pending), a level-loop margin row (not built)
+   * - R27
+     - Under mismatch the cutoff moves by up to 40 %: the reference current,
+       the up-shift diodes and followers, and the E-cell pairs.
+     - blocking
+     - Not built yet: unit-instance devices, a 3 % reference and a
+       recentred tuning law.
+     - fc_low and fc_high with their samples (pending)
+   * - R28
+     - At slow, 125 °C, code 15 the E-cell loop followers (collectors on
+       vcr) and references saturated: 33.15 MHz, -25.9 dB.
+     - blocking
+     - Every collector level follows its HBT: reference cascodes on vrc
+       (gr0 filtered), follower and injection cascodes on vfc (r0 + VBE +
+       VGS), loop followers on vrc, 16 µm source units. Nominal at slow,
+       code 15: 116.4 MHz, -0.07 dB (-40 °C), 118.8 MHz, +0.91 dB
+       (125 °C, before the last loop changes).
+     - fc_high at slow and tt, both temperatures; the headroom table in
+       the design notes
+   * - R29
+     - Group delay at fast, code 15 (11.25 %) followed the E-cell loop's
+       speed.
+     - serious
+     - An npn loop device at 2 Io with no level shift and 1.5 pF on k;
+       the code lines' gate lines carry 40 pF against the wider units'
+       coupling. Nominal 7.64 % at fast, code 15; E-cell margin 45.8°
+       there.
+     - gd_variation at codes 0, 8, 15; ecell_loop_pm
+   * - R30
+     - Fast at -40 °C reached no operating point.
+     - serious
+     - After the collector-level repair, the hold's resistor as an NMOS,
+       a sink side on r0 and the clamp line on a copy of r0, all 54
+       whole-filter points tried converge in 18 s to 36 s, fast at -40 °C
+       among them. Which change removed the earlier failure was not
+       isolated.
+     - fc_low and fc_high at fast, -40 °C
+   * - R31
+     - The slope-triggered hold cannot cover a slow ramp.
+     - blocking
+     - Not built yet: a level-triggered power-on.
+     - startup (pending); startup_slow (not built)
+   * - R32
+     - The startup row printed the reference current ratio, not ΔVBE over
+       VT·ln 8.
+     - serious
+     - Not changed in this revision.
+     - startup (pending)
+   * - R33
+     - vce_max at fast had 2 mV of margin (input HBT on the square wave's
+       edge; tap follower at boost 0).
+     - serious
+     - Tap follower cascode on vrc; E-cell follower cascode on vrc with a
+       clamp on loop_sense. Nominal 1.327 V at tt, 1.455 V at slow
+       (compressor xqa1 on the edge) and 1.429 V at fast (an E-cell
+       reference on the edge): the row is met, the 100 mV margin is not at
+       slow and fast after three recorded attempts (design notes).
+     - vce_max with the square wave
+   * - R34
+     - ``make test`` used the system python without scipy or pytest.
+     - serious
+     - ``make test`` builds and uses the project's venv, as ``make demo``
+       does.
+     - the clean-clone run of ``.ci/run`` with an empty HOME
+   * - R35
+     - Six mutations of the measurement scripts survived, and step_tt
+       passed an inverted path.
+     - serious
+     - A test for each survivor (vce_max taking the minimum, its missing
+       run, the noise signal frequency, "timestep too small" in the
+       fallback marks, the loop figure read from another loop's files);
+       step checks its sign and size against the gain row.
+     - pytest
+   * - R36
+     - Documents disagreed with the runs, and the notes read as a diary.
+     - minor
+     - Each figure in the new entries names its run; the notes keep
+       failure, cause, fix and run.
+     - reading
+   * - R37
+     - The compressor's emitter loop had no row.
+     - minor
+     - Not built yet (its margin is not printed as a row).
+     - in_ve_loop_pm (not built)
+   * - R38
+     - A level loop's replica ratio becomes the gain error.
+     - blocking
+     - Not built yet (with R26).
+     - gain with its samples (pending)
+   * - R39
+     - Under mismatch the boost taps' DC bypasses the loop.
+     - serious
+     - Not built yet (with R26).
+     - gain_boost (not built)
+   * - R40
+     - Replica stacks had no headroom at slow, 125 °C; a 4 µm unit needed
+       its gate 2.32 V under vdd.
+     - blocking
+     - 16 µm units. The vfc stack is still fed from fixed-line units, and
+       at slow, 125 °C they read 10.6 % low (headroom table); vfc sags by a
+       few tens of millivolts and the followers keep 0.48 V.
+     - the headroom table; fc_high and gain at slow, 125 °C
+   * - R41
+     - A level loop acting on a clipped input would step the gain.
+     - serious
+     - Not built yet (with R26).
+     - overload and code_step (not built)
+   * - R42
+     - The power-on release could exceed 3.0 V under mismatch.
+     - serious
+     - Not built yet (with R31).
+     - por_release (not built)

@@ -27,8 +27,8 @@ def _instance(tokens):
     return positional[:-1], positional[-1]
 
 
-def hbt_terminals(text, models=HBT_MODELS):
-    """(instance path, collector net, emitter net) for every HBT reached from the top level."""
+def subcircuits_and_top(text):
+    """({name: {"ports", "body"}}, top-level X lines) of a netlist, each line as tokens."""
     subcircuits, top, current = {}, [], None
     for line in _logical_lines(text):
         tokens = line.split()
@@ -39,7 +39,15 @@ def hbt_terminals(text, models=HBT_MODELS):
             current = None
         elif tokens[0].startswith("x"):
             (current["body"] if current else top).append(tokens)
+    return subcircuits, top
 
+
+def instances(text, tops=None):
+    """(instance path, subcircuit or model name, nets) of every instance reached from the top level.
+
+    tops, when given, keeps only the top-level instances of those names.
+    """
+    subcircuits, top = subcircuits_and_top(text)
     found = []
 
     def walk(lines, path, netmap):
@@ -47,9 +55,8 @@ def hbt_terminals(text, models=HBT_MODELS):
             nodes, name = _instance(tokens)
             nets = [netmap(node) for node in nodes]
             instance = f"{path}{tokens[0]}"
-            if name in models:
-                found.append((instance, nets[0], nets[2]))
-            elif name in subcircuits:
+            found.append((instance, name, nets))
+            if name in subcircuits:
                 definition = subcircuits[name]
                 if len(definition["ports"]) != len(nets):
                     raise MeasureError(f"{instance}: {len(nets)} nets for {len(definition['ports'])} ports of {name}")
@@ -57,7 +64,13 @@ def hbt_terminals(text, models=HBT_MODELS):
                 walk(definition["body"], instance + ".",
                      lambda node, mapping=mapping, prefix=instance + ".": mapping.get(node, node if node == "0" else prefix + node))
 
-    walk(top, "", lambda node: node)
+    walk([tokens for tokens in top if tops is None or tokens[0] in tops], "", lambda node: node)
+    return found
+
+
+def hbt_terminals(text, models=HBT_MODELS):
+    """(instance path, collector net, emitter net) for every HBT reached from the top level."""
+    found = [(path, nets[0], nets[2]) for path, name, nets in instances(text) if name in models]
     if not found:
         raise MeasureError("no HBT found in the netlist")
     return found
