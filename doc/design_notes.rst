@@ -676,3 +676,18 @@ Every HBT keeps VCE at most 1.4 V and VBC at most 0.5 V forward at both
 ends.
 
 .. include:: headroom_table.rst
+
+Mismatch samples reach no operating point
+-----------------------------------------
+
+Failure: in the clean-clone run of fc36f06, 31 of 72 fc_low samples, 28 of
+72 fc_high, 16 of 36 gain and 8 of 24 thd samples fell back to the transient
+operating point or ran out of their bench's time, while every nominal case
+converged; thd's samples had all converged on the previous revision. Cause:
+not isolated. A gshunt-held run of one failing sample (fast, 125 °C, code 0,
+sample 1) converges at 1e-6 S and not at 1e-8 S; at 1e-6 S the input node
+sits at 3.2 V, r0 is lifted to 1.66 V and the reference's filtered output
+vpo is pulled 0.86 V under vp through the half-on bypass, so the search again
+crosses a jump where the bias comes up. Fix: none yet; thd joins fc_low,
+fc_high and gain in ``signoff/pending``, and the mismatch work (unit-instance
+devices, the reference's spread, the level loop) takes it up.

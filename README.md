@@ -10,7 +10,7 @@ feedforward tap that leaves the group delay flat.
 ```
              fc_code[3:0] boost_code[1:0]
                     |        |
- naglad_ref --> naglad_dac --+--> naglad_bias --> gate lines, r0, vcr
+ naglad_ref --> naglad_dac --+--> naglad_bias --> gate lines, r0, vrc, vfc, vcl, vcr
                                   naglad_hold  --> source lines held at vdd while vdd rises
  iin --> naglad_logcomp --> naglad_ladder -----------------> naglad_out --> iout
          (EP input loop,    RS C1 L2 C3 L4 C5 L6             C7 RL expander,
@@ -20,45 +20,52 @@ feedforward tap that leaves the group delay flat.
 ## Results
 
 Every figure is from the schematic (no layout is drawn yet), from the
-clean-clone CI run of commit 771f030 (`.ci/run` with an empty HOME; `signoff
-run signoff/naglad.toml` gave SIGNOFF OPEN, exit 0; the whole run took 43
-minutes on 8 cores). Nominal means the corner without mismatch samples; tt is
-27 °C and 3.3 V, slow is ss and wcs at −40 °C and 3.0 V, fast is ff and bcs at
-125 °C and 3.6 V (vce_max runs every corner at 3.6 V). `signoff/pending` lists
-every open row with its reason.
+clean-clone CI run of commit fc36f06 (`.ci/run` with an empty HOME; `signoff
+run signoff/naglad.toml` took 77 minutes on 8 cores and ended SIGNOFF FAIL on
+the thd row alone, whose mismatch samples are now listed in
+`signoff/pending`), unless a cell names another run. Nominal means the corner
+without mismatch samples; tt is 27 °C and 3.3 V, slow is ss and wcs at −40 °C
+and 3.0 V, fast is ff and bcs at 125 °C and 3.6 V (vce_max runs every corner
+at 3.6 V). Cells marked † come from `signoff sim` runs of the same circuit
+without samples, because CI runs the cutoff rows at −40 °C and 125 °C only
+with their samples. `signoff/pending` lists every open row with its reason.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| cutoff, code 0 (fc_low) | ≤ 30 MHz | 22.1 MHz | 18.3 MHz | 27.0 MHz |
-| cutoff, code 8 | | 90.2 MHz | 74.3 MHz | 110.2 MHz |
-| cutoff, code 15 (fc_high) | ≥ 100 MHz | 147.5 MHz | 121.0 MHz | 176.3 MHz |
-| gain at 1 MHz, code 8 | ±1 dB | −0.44 dB | −0.56 dB | −0.13 dB |
-| gain at 1 MHz, codes 0 / 15 | | −1.04 / −0.48 dB | −1.11 / −0.72 dB | −0.87 / −0.33 dB |
-| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.21 / 5.65 / 6.70 % | 4.30 / 4.93 / 5.59 % | 4.27 / 7.22 / **11.25 %** |
-| step_tt overshoot, code 8 | ≤ 5 % | 2.17 % | | |
-| thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.22 % | 0.19 % | 0.40 % |
-| dynamic_range, code 8 | ≥ 45 dB | 48.1 dB | 47.2 dB | 49.0 dB |
-| boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.69 / 6.79 / 7.04 dB | 6.67 / 6.78 / 6.98 dB | 6.82 / 7.35 / 6.47 dB |
-| vce_max at 3.6 V | ≤ 1.5 V | 1.42 V | 1.34 V | 1.498 V (2 mV of margin) |
-| power, code 8, boost 3 | ≤ 50 mW | 37.6 mW | | |
+| cutoff, code 0 (fc_low) | ≤ 30 MHz | 22.6 MHz (22.7 at −40 °C†, 22.4 at 125 °C†) | 18.7 MHz | 27.8 MHz |
+| cutoff, code 8 | | 84.8 MHz | 73.1 MHz | 102.4 MHz |
+| cutoff, code 15 (fc_high) | ≥ 100 MHz | 136.2 MHz (136.1 at −40 °C†, 134.4 at 125 °C†) | 116.4 MHz (118.8 at 125 °C†) | 164.4 MHz |
+| gain at 1 MHz, code 8 | ±1 dB | −0.08 dB | −0.19 dB | +0.09 dB |
+| gain at 1 MHz, codes 0 / 15 | | −0.87 / +0.15 dB | −0.91 / −0.07 dB | −0.83 / +0.65 dB |
+| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.42 / 5.00 / 5.84 % | 4.94 / 4.73 / 4.85 % | 4.53 / 6.07 / 7.64 % |
+| step_tt overshoot, code 8 | ≤ 5 % | 1.16 % | | |
+| thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.196 % | 0.162 % | 0.298 % |
+| dynamic_range, code 8 | ≥ 45 dB | 48.4 dB | 47.3 dB | 49.4 dB |
+| boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.86 / 6.10 / 5.81 dB | 6.89 / 6.42 / 6.09 dB | 7.03 / 6.06 / 5.78 dB |
+| vce_max at 3.6 V | ≤ 1.5 V | 1.327 V | 1.455 V | 1.429 V |
+| power, code 8, boost 3 | ≤ 50 mW | 40.0 mW | | |
 | ref_loop_pm | ≥ 45° | 85.1° | 84.8° | 90.3° |
-| in_loop_pm | ≥ 45° | 57.9° | 57.8° | 59.0° |
-| ep_loop_pm | ≥ 45° | 69.0° | 70.3° | 68.5° |
-| ecell_loop_pm, codes 0 / 8 / 15 (own row) | ≥ 45° | 48.2 / 55.1 / 58.7° | 51.0 / 57.2 / 60.3° | 50.0 / 54.1 / 58.5° |
-| tap_loop_pm, code 8, boost 3 (own row) | ≥ 45° | 60.1° | 61.3° | 59.4° |
-| startup, 100 µs ramp | 0.9 to 1.1 | 1.0006 | 1.0006 | **no figure: the ramp transient stops at 110.8 µs** |
+| in_loop_pm | ≥ 45° | 50.8° | 51.1° | 51.0° |
+| ep_loop_pm | ≥ 45° | 71.0° | 72.1° | 70.4° |
+| ecell_loop_pm, codes 0 / 8 / 15 (own row) | ≥ 45° | 73.7 / 56.3 / 46.8° | 74.1 / 57.2 / 48.2° | 79.5 / 57.2 / 45.8° |
+| tap_loop_pm, code 8, boost 3 (own row) | ≥ 45° | 70.0° | 70.9° | 70.1° |
+| startup, 100 µs ramp | 0.9 to 1.1 | **no figure** | **no figure** | **no figure** |
+
+vce_max meets its row but not the 100 mV margin the design aims for at slow
+(the compressor's xqa1 on the square wave's edge) and fast (an E-cell
+reference on that edge); see the design notes. The startup transient stops at
+209.2 µs at slow and does not finish within its 8 minutes at tt and fast.
 
 Under mismatch (12 fixed-seed samples, at −40 °C and 125 °C for the cutoff
-rows, 8 for thd) the filter does not hold its cutoff and gain rows: the gain
-spreads from −3.64 dB to +2.76 dB, the cutoff at code 0 reaches 39.1 MHz
-(fast, 125 °C), the cutoff at code 15 falls to 75.8 MHz (tt, 125 °C), and at
-fast and −40 °C no sample reaches an operating point within the bench's four
-minutes. At slow and 125 °C the cutoff at code 15 collapses to 30 MHz to
-39 MHz in every sample. THD holds under mismatch (0.56 % worst, fast). The
-gain spread comes from HBT mismatch: the kit draws each npn13G2 instance's
-emitter area with a 10 % deviation whatever its Nx, so matched pairs built
-from two large instances match poorly (design notes). These are open and
-listed in `signoff/pending`.
+rows, 8 for thd) a large share of the samples reach no operating point
+within their bench's time: 31 of 72 for fc_low, 28 of 72 for fc_high, 16 of
+36 for gain and 8 of 24 for thd. Of those that do, the gain spreads from
+−4.76 dB to +1.85 dB (11 of 20 outside ±1 dB), the cutoff at code 0 reaches
+36.9 MHz and the one at code 15 falls to 70.2 MHz; THD stays within
+0.036 % to 0.408 %. The gain spread comes from HBT mismatch: the kit draws
+each npn13G2 instance's emitter area with a 10 % deviation whatever its Nx,
+so matched pairs built from two large instances match poorly (design notes).
+These are open and listed in `signoff/pending`.
 
 ## Tools
 
@@ -95,10 +102,10 @@ the Python packages pinned in `requirements.txt`) and calls `make test`.
 | boost_code[1:0] (b0, b1) | vddd logic | boost ratio k = code/3 |
 
 I_in0 and I_out0 are PTAT, 330 µA by design at 27 °C. The bench probe reads
-I_in0 = 338.5 µA at tt, 239.0 µA at slow and 494.7 µA at fast (CI run above).
-The output DC at code 8, boost code 0 is 323.8 µA at tt, 225.5 µA at slow and
-492.9 µA at fast (hand-written operating-point decks of the current circuit),
-so I_in0 and I_out0 range from about 225 µA to 495 µA over the corners.
+I_in0 = 342.3 µA at tt, 241.5 µA at slow and 501.0 µA at fast (CI run above).
+The output DC at code 8, boost code 0 is 341.2 µA at tt, 237.7 µA at slow and
+510.2 µA at fast (hand-written operating-point decks of the current circuit),
+so I_in0 and I_out0 range from about 238 µA to 510 µA over the corners.
 
 ## Notes on the benches
 
@@ -126,3 +133,11 @@ near 0.7 to 0.8 of it. The power-on hold releases the fixed lines and then the
 code lines some 3 µs to 70 µs after the supply stops rising, depending on the
 corner. It acts on the supply's slope, so a slow ramp is not covered yet
 (`signoff/pending`).
+
+The headroom bench is a design record with no row: one whole-filter
+operating point (code 15 unless a run sets another) with every MOS's ids,
+vds, vdss and vgs saved through `benches/headroom_saves.inc` (generated by
+`python3 -m naglad.headroom saves`; a test fails when it is stale) and one
+probe unit on each source line. Its script prints every block whose worst
+device is past its limit; `python3 -m naglad.headroom table RUN RUN` writes
+the headroom table of the design notes from two runs.
