@@ -543,9 +543,9 @@ stacks. Fix: every collector level now follows the level of the HBT under it.
 Run: whole-filter operating points at 54 points (tt, slow and fast at 27 °C,
 -40 °C and 125 °C, codes 0, 8 and 15, boost codes 0 and 3, and 3.6 V at tt,
 slow and fast) all converge from zero in 18 s to 36 s each. ``signoff sim`` ac
-runs: slow, 125 °C, code 15: 118.8 MHz and +0.91 dB (before the later
-changes below); slow, code 15 (-40 °C): 116.4 MHz, -0.07 dB; tt, 125 °C,
-code 15: 134.4 MHz, +0.71 dB. The headroom table below gives every branch
+runs of the final circuit: slow, 125 °C, code 15: 114.3 MHz and +0.88 dB
+(group delay 8.2 % there, where no row runs it); slow, code 15 (-40 °C):
+116.4 MHz, -0.07 dB; tt, 125 °C, code 15: 134.4 MHz, +0.71 dB. The headroom table below gives every branch
 at the two ends.
 
 Gate lines standing on r0 stopped the operating point

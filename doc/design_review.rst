@@ -403,8 +403,8 @@ with their samples only by the whole sign-off.
      - Every collector level follows its HBT: reference cascodes on vrc
        (gr0 filtered), follower and injection cascodes on vfc (r0 + VBE +
        VGS), loop followers on vrc, 16 µm source units. Nominal at slow,
-       code 15: 116.4 MHz, -0.07 dB (-40 °C), 118.8 MHz, +0.91 dB
-       (125 °C, before the last loop changes).
+       code 15: 116.4 MHz, -0.07 dB (-40 °C), 114.3 MHz, +0.88 dB
+       (125 °C).
      - fc_high at slow and tt, both temperatures; the headroom table in
        the design notes
    * - R29

@@ -32,9 +32,9 @@ with their samples. `signoff/pending` lists every open row with its reason.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| cutoff, code 0 (fc_low) | ≤ 30 MHz | 22.6 MHz (22.7 at −40 °C†, 22.4 at 125 °C†) | 18.7 MHz | 27.8 MHz |
+| cutoff, code 0 (fc_low) | ≤ 30 MHz | 22.6 MHz (22.7 at −40 °C†, 22.4 at 125 °C†) | 18.7 MHz (18.4 at 125 °C†) | 27.8 MHz (28.3 at −40 °C†) |
 | cutoff, code 8 | | 84.8 MHz | 73.1 MHz | 102.4 MHz |
-| cutoff, code 15 (fc_high) | ≥ 100 MHz | 136.2 MHz (136.1 at −40 °C†, 134.4 at 125 °C†) | 116.4 MHz (118.8 at 125 °C†) | 164.4 MHz |
+| cutoff, code 15 (fc_high) | ≥ 100 MHz | 136.2 MHz (136.1 at −40 °C†, 134.4 at 125 °C†) | 116.4 MHz (114.3 at 125 °C†) | 164.4 MHz (167.5 at −40 °C†) |
 | gain at 1 MHz, code 8 | ±1 dB | −0.08 dB | −0.19 dB | +0.09 dB |
 | gain at 1 MHz, codes 0 / 15 | | −0.87 / +0.15 dB | −0.91 / −0.07 dB | −0.83 / +0.65 dB |
 | gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.42 / 5.00 / 5.84 % | 4.94 / 4.73 / 4.85 % | 4.53 / 6.07 / 7.64 % |
