@@ -15,7 +15,10 @@ xm d vn s vss sg13_hv_nmos w=1u l=2u as=0.55p ad=0.55p ps=3.1u pd=3.1u
 xdp mp vp vdd naglad_psrc
 * 20u holds a 1.27 V gate-source drop at 41 uA, so the diode drain sits near 2 V like the loads
 xkp vp vbe mp vdd sg13_hv_pmos w=20u l=0.5u as=11p ad=11p ps=42u pd=42u
-* 10 pF against about 5 kohm at the diode node, near 3 MHz
+* cw=82u is 10 pF against about 5 kohm at the diode node, near 3 MHz. The
+* code lines take cw=163u (40 pF): the 16u units' gate-drain capacitance
+* carried signal from the nodes they feed into the lines, which raised group
+* delay at tt, code 8 from 6.7 % to 10.0 % with 10 pF (design notes).
 xcp vp vdd cap_cmim w={cw} l={cw}
 
 * one mirror from the PMOS diode, so vn follows vp without a replica chain

@@ -9,7 +9,8 @@
 * up before the code lines.
 * At DC rise equals bias, xm and xm2 carry two and eight times the trickle,
 * and hold and hold2 sit about 0.1 V and 0.16 V under vdd, so every switch is
-* off. gmin stepping pulls rise and bias down, which keeps the hold off too.
+* off. gmin stepping is meant to pull rise and bias down and keep the hold
+* off; with an rhigh resistor as xr it did not (see xr).
 .subckt naglad_hold vpf vpu vpk vdd vss
 * threshold replica, about 1 uA
 xtb bias vss vdd vdd sg13_hv_pmos w=0.5u l=40u as=0.3p ad=0.3p ps=2.2u pd=2.2u

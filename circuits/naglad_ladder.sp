@@ -3,8 +3,9 @@
 * Every state is a grounded log node at r0. A neighbour enters as a source
 * (emitter follower from its up-shifted node) or as a sink (e cell reading
 * its log node directly), so the node equation is C*VT*de/dt = Io*(e_a - e_b).
-* Each follower's collector sits under its own cascode on vfc, one fixed drop
-* above r0, so no two cells share a collector node.
+* Each follower's collector sits under its own cascode on vfc (r0 + VBE +
+* VGS, built in naglad_bias), so it follows the follower's own base level and
+* no two cells share a collector node.
 * Capacitors are g*C_u with C_u = 23 pF at 1.5 fF/um2, trimmed for the
 * device capacitance on each node.
 .subckt naglad_ladder x1 x7 u6 r0 vrc vfc vcl vpu vnu vpk vpf vnf isum vdd vss
