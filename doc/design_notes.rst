@@ -691,3 +691,16 @@ vpo is pulled 0.86 V under vp through the half-on bypass, so the search again
 crosses a jump where the bias comes up. Fix: none yet; thd joins fc_low,
 fc_high and gain in ``signoff/pending``, and the mismatch work (unit-instance
 devices, the reference's spread, the level loop) takes it up.
+
+Start-up transient after the third revision
+-------------------------------------------
+
+Failure: in the clean-clone run of fc36f06 the 100 µs supply-ramp transient
+stops at 209.2 µs at slow (timestep too small at the compressor's input HBT
+xqin1) and does not finish within the bench's 8 minutes at tt and fast; on
+the previous revision tt and slow gave ptat_ratio 1.0006. Cause: not
+isolated. The hold's resistor is now an NMOS whose gate is vdd, so it is far
+larger while the supply is low and holds rise up longer, and the lines now
+include vrc, vfc and vcl, which come up with gr0; either can change the
+order in which the loops start. Fix: none in this revision; the row stays
+pending for the level-triggered power-on, which replaces the hold.
