@@ -82,6 +82,8 @@ cutoff, gain and THD:
     make demo
 
 It also writes the magnitude and group-delay plot `build/ac_tt_code8.png`.
+`doc/ac_tt_code8.png` is that plot from `make demo` in a fresh clone of
+commit 913dfc5 (schematic, tt, code 8: 84.8 MHz, 5.00 % group-delay variation).
 
 Run the tests (pytest, then `signoff run signoff/naglad.toml`):
 
