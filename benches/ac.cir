@@ -6,15 +6,19 @@ Naglad ac bench
 isig 0 src dc 0 ac 1
 
 .control
-save i(vmeas) i(vpin0) i(vpref)
-op
-let in0_ua = 8e6*i(vpin0)
-let iref_ua = 1e6*i(vpref)
-echo "in0_ua = $&in0_ua"
-echo "iref_ua = $&iref_ua"
+save i(vmeas) @n.xpin0.xm.nsg13_hv_pmos[ids] @n.xpref.xm.nsg13_hv_pmos[ids]
+
 * 200 points a decade, so the group delay is read finely enough up to fc
 ac dec 200 1e6 1e9
 let h = i(vmeas)
 write ac.raw h
+
+* bias probes from the operating point of the ac run
+let in0 = real(@n.xpin0.xm.nsg13_hv_pmos[ids])
+let ref = real(@n.xpref.xm.nsg13_hv_pmos[ids])
+let in0_ua = 8e6*in0[0]
+let iref_ua = 1e6*ref[0]
+echo "in0_ua = $&in0_ua"
+echo "iref_ua = $&iref_ua"
 .endc
 .end

@@ -6,27 +6,38 @@ Naglad startup bench
 
 isig 0 src dc 0
 
-* vdd and vddd ramp from 0 V over 100 us. The reference current at the DAC
-* input (a copy of its output cell) is read at the end of the ramp and 200 us
-* later, each over its value at the operating point with the supply settled.
+* PTAT voltage of the reference core over VT ln 8, its design value
+bptat ptat 0 v = (v(xdut.xcore.xref.a) - v(xdut.xcore.xref.e8))
++ / (8.617333e-5*(temper + 273.15)*ln(8))
+
+* Settle the operating point at full supply first, for the reference current
+* (Io at the DAC input, read from a copy of its output cell) and the output.
+* Then ramp vdd and vddd from 0 V over 100 us and read both again.
 .control
-save i(vpref) i(vpin0) i(vmeas)
+save i(vpref) i(vpin0) i(vmeas) v(ptat)
 op
-let iref_settled_ua = 1e6*i(vpref)
+let iref_ua = 1e6*i(vpref)
+let in0_ua = 8e6*i(vpin0)
 let iout_settled_ua = 1e6*i(vmeas)
-echo "iref_settled_ua = $&iref_settled_ua"
+let ptat_settled = v(ptat)
+echo "iref_ua = $&iref_ua"
+echo "in0_ua = $&in0_ua"
 echo "iout_settled_ua = $&iout_settled_ua"
-* 0.1 us steps follow the reference loop (330 kHz crossover) as it starts. With
-* 1 us steps a Newton attempt diverged there at slow and the run stopped.
-tran 0.1u 300u 0 0.1u uic
+echo "ptat_settled = $&ptat_settled"
+
+* Follow the reference loop (330 kHz crossover) with 0.1 us steps, and run
+* 50 us past the ramp, so that a filter the power-on has released shows up.
+tran 0.1u 150u 0 0.1u uic
+meas tran ptat_ramp_end find v(ptat) at=100u
 meas tran iref_ramp_end find i(vpref) at=100u
-meas tran iref_final find i(vpref) at=300u
-meas tran iout_final find i(vmeas) at=300u
+meas tran in0_final find i(vpin0) at=150u
+meas tran iout_final find i(vmeas) at=150u
 let iref_ramp_end_ua = 1e6*iref_ramp_end
-let iref_final_ua = 1e6*iref_final
+let in0_final_ua = 8e6*in0_final
 let iout_final_ua = 1e6*iout_final
+echo "ptat_ramp_end = $&ptat_ramp_end"
 echo "iref_ramp_end_ua = $&iref_ramp_end_ua"
-echo "iref_final_ua = $&iref_final_ua"
+echo "in0_final_ua = $&in0_final_ua"
 echo "iout_final_ua = $&iout_final_ua"
 .endc
 .end

@@ -1,6 +1,6 @@
 * Naglad input log compressor
 
-.subckt naglad_logcomp iin in_sense in_drive x1 r0 vfc vset vpu vnu vpf vnf vdd vss
+.subckt naglad_logcomp iin in_sense in_drive ve_sense ve_drive x1 r0 vfc vset vpu vnu vpf vnf vdd vss
 
 * input bias I_in0
 xbias1 iin vpf vdd naglad_psrc
@@ -91,13 +91,14 @@ xref8 k vpf vdd naglad_psrc
 * signal current that reaches xqr shows up as gain error in the injection.
 xqf cf k g1 vss npn13G2 Nx=4
 xmf vdd vfc cf vss sg13_hv_nmos w=40u l=0.45u ng=2 as=11p ad=11p ps=42u pd=42u
-xrshift g1 g2 vss rppd w=1u l=7u
-xcshift g1 g2 cap_cmim w=20u l=20u
-xfollow1 g2 vnf vss naglad_nsrc
-xfollow2 g2 vnf vss naglad_nsrc
-xfollow3 g2 vnf vss naglad_nsrc
-xfollow4 g2 vnf vss naglad_nsrc
-xqs ve g2 vss vss npn13G2 Nx=8
+xrshift g1 ve_drive vss rppd w=1u l=7u
+xcshift g1 ve_drive cap_cmim w=20u l=20u
+xfollow1 ve_drive vnf vss naglad_nsrc
+xfollow2 ve_drive vnf vss naglad_nsrc
+xfollow3 ve_drive vnf vss naglad_nsrc
+xfollow4 ve_drive vnf vss naglad_nsrc
+* The parent joins ve_drive and ve_sense. A testbench breaks the emitter loop there.
+xqs ve ve_sense vss vss npn13G2 Nx=8
 * sets the ve loop crossover near 3.6 GHz
 xck k vss cap_cmim w=14u l=14u
 

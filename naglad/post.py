@@ -22,16 +22,22 @@ OUTPUT_UP = 0.5
 # noise band start, stated here and in the noise deck
 NOISE_START_HZ = 1e3
 
-# step deck: 80 uA input step with its edge from 40 ns to 41 ns
+# step deck: 80 uA input step with its edge from 10 ns to 11 ns. The run
+# starts at the operating point, so the level before the edge needs no settling.
 STEP_INPUT_UA = 80.0
-STEP_EDGE_S = 40e-9
-STEP_BEFORE_S = (30e-9, 40e-9)
-STEP_SETTLED_S = (170e-9, 200e-9)
+STEP_EDGE_S = 10e-9
+STEP_BEFORE_S = (0.0, 10e-9)
+STEP_SETTLED_S = (140e-9, 170e-9)
 
 # The filter does not invert, so the output step must rise with the input. Its
 # settled size is the gain near DC, held to the gain row's +-1 dB at 1 MHz
 # because the input coupling (20 kohm, 100 nF) droops far less than that in 200 ns.
 STEP_GAIN_DB = (-1.0, 1.0)
+
+# thd deck: the last two periods of a 0.6 us run. The tone starts at zero
+# phase at the operating point, and 0.2 us of settling leaves the THD within
+# 0.1 % of a 2 us run's at tt, slow and fast.
+THD_PERIODS = 2
 
 FALLBACK_MARKS = ("transient op started", "transient op finished", "dc solution failed",
                   "simulation(s) aborted", "timestep too small")
@@ -146,12 +152,12 @@ def thd():
     time = np.real(_vector(data, "time"))
     signal = np.real(_vector(data, "iout"))
     # the output is 0 dB from the input tone of 0.5 I_in0, so a dead path shows here
-    amplitude = fundamental_ua(time, signal, 5e6, 4)
+    amplitude = fundamental_ua(time, signal, 5e6, THD_PERIODS)
     _print("fundamental_ua", amplitude)
     if not 0.25 * in0 <= amplitude <= 1.0 * in0:
         raise MeasureError(f"fundamental {amplitude:.4g} uA is out of range for I_in0 = {in0:.4g} uA")
     _print("in0_ua", in0)
-    _print("thd_pct", thd_pct(time, signal, 5e6, 4))
+    _print("thd_pct", thd_pct(time, signal, 5e6, THD_PERIODS))
 
 
 def device_of(name):
@@ -327,7 +333,7 @@ def _loop_margins(loops):
 
 
 def loops():
-    _loop_margins((("ref", "ref_pm_deg"), ("in", "in_pm_deg"), ("ep", "ep_pm_deg")))
+    _loop_margins((("ref", "ref_pm_deg"), ("in", "in_pm_deg"), ("ve", "ve_pm_deg"), ("ep", "ep_pm_deg")))
 
 
 def cell_loops():

@@ -195,7 +195,7 @@ def test_boost_script_catches_swapped_runs(run_dir, capsys):
 
 
 def test_thd_script(run_dir, capsys):
-    time = np.linspace(0, 1e-6, 4001)
+    time = np.linspace(0, 0.6e-6, 2401)
     iout = 330e-6 + 165e-6 * np.sin(2 * np.pi * 5e6 * time) + 1.65e-6 * np.sin(2 * np.pi * 15e6 * time)
     write_raw(run_dir / "thd.raw", {"time": time, "iout": iout}, complex_data=False)
     post.thd()
@@ -205,7 +205,7 @@ def test_thd_script(run_dir, capsys):
 
 
 def test_thd_script_fails_on_dead_output(run_dir):
-    time = np.linspace(0, 1e-6, 4001)
+    time = np.linspace(0, 0.6e-6, 2401)
     iout = 330e-6 + 1e-9 * np.sin(2 * np.pi * 5e6 * time)
     write_raw(run_dir / "thd.raw", {"time": time, "iout": iout}, complex_data=False)
     with pytest.raises(MeasureError):
@@ -276,7 +276,7 @@ def test_startup_script_fails(run_dir, log):
 def test_loops_script(run_dir, capsys):
     frequency = np.logspace(3, 10, 701)
     s = 2j * np.pi * frequency
-    for loop, pole in (("ref", 1e3), ("in", 1e5), ("ep", 1e6)):
+    for loop, pole in (("ref", 1e3), ("in", 1e5), ("ve", 1e5), ("ep", 1e6)):
         amplifier = 1000 / (1 + s / (2 * np.pi * pole)) / (1 + s / (2 * np.pi * 1000 * pole))
         z = 0.1
         probe_b = 1 / (1 + amplifier + z)
@@ -288,7 +288,7 @@ def test_loops_script(run_dir, capsys):
     fine = np.logspace(3, 10, 70001)
     s = 2j * np.pi * fine
     exact, _ = phase_margin(fine, 1000 / (1 + s / (2 * np.pi * 1e6)) / (1 + s / (2 * np.pi * 1e9)) / 1.1)
-    for name in ("ref_pm_deg", "in_pm_deg", "ep_pm_deg"):
+    for name in ("ref_pm_deg", "in_pm_deg", "ve_pm_deg", "ep_pm_deg"):
         assert found[name] == pytest.approx(exact, abs=0.2)
 
 
@@ -376,16 +376,16 @@ def write_loop(run_dir, loop, pole, spread):
 
 
 def test_loops_script_reads_each_loop_from_its_own_files(run_dir, capsys):
-    print("reference, input and expander loops with three different margins")
+    print("reference, input, emitter and expander loops with four different margins")
     exact = {}
-    for loop, pole, spread in (("ref", 1e3, 1000), ("in", 1e5, 300), ("ep", 1e6, 100)):
+    for loop, pole, spread in (("ref", 1e3, 1000), ("in", 1e5, 300), ("ve", 1e5, 30), ("ep", 1e6, 100)):
         frequency, gain = write_loop(run_dir, loop, pole, spread)
         exact[loop], _ = phase_margin(frequency, gain)
     margins = sorted(exact.values())
-    assert margins[1] - margins[0] > 5 and margins[2] - margins[1] > 5
+    assert all(upper - lower > 5 for lower, upper in zip(margins, margins[1:]))
     post.loops()
     found = figures(capsys)
-    for loop in ("ref", "in", "ep"):
+    for loop in ("ref", "in", "ve", "ep"):
         assert found[f"{loop}_pm_deg"] == pytest.approx(exact[loop], abs=0.01)
 
 
@@ -434,7 +434,7 @@ def test_vce_script_fails_on_a_missing_run(run_dir, missing):
 STEP_LOG = "in0_ua = 338.488\niref_ua = 15.584\n"
 
 
-def second_order_step(time, amplitude, damping, natural_hz, at=40.5e-9, base=330e-6):
+def second_order_step(time, amplitude, damping, natural_hz, at=post.STEP_EDGE_S + 0.5e-9, base=330e-6):
     """Underdamped second-order response to an ideal step at the given time."""
     elapsed = np.clip(time - at, 0, None)
     omega = 2 * np.pi * natural_hz
@@ -445,8 +445,9 @@ def second_order_step(time, amplitude, damping, natural_hz, at=40.5e-9, base=330
 
 def step_time():
     generator = np.random.default_rng(3)
+    end = post.STEP_SETTLED_S[1]
     time = np.concatenate([[0.0], np.cumsum(generator.uniform(0.02e-9, 0.2e-9, 2500))])
-    return np.append(time[time < 200e-9], 200e-9)
+    return np.append(time[time < end], end)
 
 
 def test_step_script_on_second_order_step(run_dir, capsys):
@@ -486,10 +487,10 @@ def test_step_script_fails_without_raw(run_dir):
 
 
 def test_step_script_fails_on_short_or_garbled_run(run_dir):
-    print("step run stopped at 150 ns, then cut short on disk")
+    print("step run stopped 20 ns early, then cut short on disk")
     time = step_time()
     iout = second_order_step(time, 75e-6, 0.6, 40e6)
-    early = time < 150e-9
+    early = time < post.STEP_SETTLED_S[1] - 20e-9
     write_raw(run_dir / "step.raw", {"time": time[early], "iout": iout[early]}, complex_data=False)
     with pytest.raises(MeasureError):
         post.step()
