@@ -13,7 +13,7 @@ xcodes fc0 fc1 fc2 fc3 b0 b1 0 naglad_codes code={code} boost={boost} level={vdd
 xref vdd 0 idac ifix ilvl ref_loop ref_loop naglad_ref
 xdac vdd 0 vddd fc0 fc1 fc2 fc3 b0 b1 idac vpu vpk naglad_dac
 xbias vdd 0 vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset vrc vfc vcl naglad_bias
-xhold vpf vpu vpk vdd 0 naglad_hold
+xpor vpf vpu vpk vdd 0 naglad_por
 
 * One E cell and the tap, each with its log-node bases on r0, where every log
 * node sits at DC. The tap's summing collectors return to vdd through a

@@ -93,14 +93,21 @@ xih holdb hold cref vss sg13_hv_nmos w=2u l=1u as=1.1p ad=1.1p ps=5.1u pd=5.1u
 xqh holdb hold vdd vdd sg13_hv_pmos w=4u l=1u as=2.2p ad=2.2p ps=9.1u pd=9.1u
 
 * release ramps
-* 3 Mohm with 3.3 pF for the fixed line, 5.4 pF for the code and boost lines,
-* which come free a few microseconds later
+* 3 Mohm with 3.3 pF for the fixed line; 5.4 pF for the code and boost lines,
+* which come free later
 xdf hf holdb vdd vdd sg13_hv_pmos w=1u l=2u as=0.55p ad=0.55p ps=3.1u pd=3.1u
 xrf hf vss vdd rhigh w=0.5u l=1250u
 xcf hf vss cap_cmim w=47u l=47u
 xdu hu holdb vdd vdd sg13_hv_pmos w=1u l=2u as=0.55p ad=0.55p ps=3.1u pd=3.1u
 xru hu vss vdd rhigh w=0.5u l=1250u
 xcu hu vss cap_cmim w=60u l=60u
+* Miller capacitor, 2.8 pF across the code lines' inverter: once hu reaches
+* the inverter's threshold, gu rises at xru's 0.5 uA over this capacitor,
+* about 0.16 V/us, so the code-line switches let go over a few microseconds.
+* Released at once by the inverter, the whole filter's transient stopped
+* 0.4 us into the code lines' rise; with this ramp and xcu it passes at tt,
+* without xcu it stopped (design notes). Open at DC.
+xmu gu hu cap_cmim w=43u l=43u
 
 * switch drivers
 xif gf hf vss vss sg13_hv_nmos w=4u l=1u as=2.2p ad=2.2p ps=9.1u pd=9.1u

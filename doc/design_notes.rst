@@ -97,179 +97,44 @@ the rail stopped convergence everywhere, so neither was kept.
 Supply ramp stops near 1.7 V
 ----------------------------
 
-The 100 µs supply-ramp transient of the whole filter stops at 52.8 µs
-(vdd = 1.74 V) with "timestep too small". The failing instance was first
-xout.xrq3, then xref.xq1 with self-heating off, then xbias.xqa. At that
-moment xqa carried only gate leakage, because the reference output was still
-off. Single-emitter HBTs were made Nx = 2 and xqa got a sub-microampere
-trickle, after which the same stop moved to xlc.xqin1 at the same instant.
-The reference alone starts cleanly in its block testbench.
+Failure: the 100 µs supply-ramp transient of the whole filter stopped at
+52.8 µs (vdd = 1.74 V, tt, code 8) with "timestep too small"; the named
+instance moved between xout.xrq3, xref.xq1, xbias.xqa and xlc.xqin1 as
+devices were changed, and a 50 µs ramp stopped at 1.3 V, a 200 µs ramp
+passed 2.0 V.
 
-Second look, on hand decks of the startup bench at tt, code 8:
+Cause (hand decks of the startup bench with a listing of every device at the
+stop): below about 2 V no operating point of the filter exists. Every
+Enz-Punzenberger loop is railed (the loop followers saturate under a
+collector rail that the starved level chain holds low, the loop devices pull
+their emitters to 0 V), and the first Newton attempt that diverges there
+gives NaN. The kit's OSDI devices (hv MOS, rppd, rhigh) start every retry
+from the failed iterate rather than from the last accepted point (ngspice's
+transient and OSDI load code), so one diverging attempt is fatal; it is not
+one device model (self-heating, quasi-saturation and avalanche off, linear
+resistors and a Gummel-Poon stand-in all still stopped between 41 µs and
+70 µs).
 
-* The input loop's setpoint vset and the expander's cascode-gate level vcg
-  were followers of the level chain whose 41 µA sinks held them up to 0.6 V
-  under the chain while its current was still small: at 45 µs vset was
-  0.03 V with the input HBT's emitter at 0.44 V, so the loop drove the
-  input HBT into saturation and the bench's 20 kΩ source resistance pulled
-  iin down. Each line is now one fixed unit into 9.7 kΩ to r0 with 20 pF
-  across it (``naglad_bias_level``), so it can never sit below r0. This is
-  kept; the stop stayed at 52.8 µs.
-* The stop does not follow the supply level: with a 200 µs ramp the run
-  passes 120 µs (2.0 V), with a 50 µs ramp it stops at 20 µs (1.3 V). With
-  the trapezoidal method, with reltol = 1e-3 or with gmin = 1e-10 it stops
-  at 35 µs to 53 µs, and every one of these runs names xout.xrq3. With the
-  step limited to 5 ns it passes 53 µs and stops at 69.4 µs, again in
-  xout.xrq3. These runs are diagnostics only; the bench keeps its own
-  settings.
-* At the stop the input node floats up through the source's 20 kΩ (0.45 V
-  to 1.0 V within 0.6 µs) while the input amplifier's tail turns on from
-  0 V, and the reference's output gate line lags its core by 0.16 V,
-  because the NMOS bypass switch has only about 1 V of gate drive at
-  1.74 V. Every block therefore runs near 18 % of its current at that
-  moment, and xrq3 (the cascode-gate replica follower) carries almost
-  nothing, since its two sinks have no headroom. A 0.6 µA rhigh trickle on
-  the replica node did not move the stop and was not kept.
+Fix: the lines that start the signal path are held at vdd until the supply
+can carry it. With ideal sources holding every source gate line until the
+supply settled the ramp passed; fixed lines first and code lines 10 µs later
+passed, the reverse order stopped, and an abrupt release of every line
+stopped. Kept on the way: vset and vcg are each one fixed unit into 9.7 kΩ to
+r0 (``naglad_bias_level``), so they can never sit below r0; every
+single-emitter HBT is Nx = 2 and xqa has a sub-microampere trickle; the
+startup bench limits the step to 0.1 µs, which follows the reference loop's
+330 kHz crossover (with 1 µs steps the reference's own start at slow,
+-40 °C stopped the run at 41.5 µs).
 
-* From 40 µs to the stop every Enz-Punzenberger loop is railed: in each E
-  cell the loop node k sits 0.12 V under vdd (1.62 V at 52.7 µs), because the
-  loop follower's collector rail vcr is only 0.72 V, so the follower
-  saturates with both junctions about 0.9 V forward, its emitter follows vcr,
-  the loop device pulls d to 0 V and the reference HBT (base at the log node,
-  0.29 V) is off. The input compressor's and the expander's loop nodes are
-  pinned the same way. The rail is low because the level chain under it runs
-  on the starved reference output. A 31 kΩ pull-up from vdd on vcr raised it
-  by only 0.02 V there and did not move the stop (hand deck, not kept).
-
-Third look (hand decks of the startup bench at tt, code 8, with ``set
-ngdebug`` and a listing of every device's terminal voltages at the stop):
-
-* The stop is a NaN, not a slow step: "The temperature limiting function
-  received NaN" and every node reads nan in the iterations after the last
-  accepted point, and every shorter step fails the same way. Raising
-  itl4 to 200 or using the Sparse solver stops at the same 52.75 µs.
-* It is not one device model. Self-heating off, quasi-saturation off,
-  avalanche off, every rppd and rhigh replaced by a linear resistor, and
-  every npn13G2 replaced by a Gummel-Poon stand-in (diagnostic decks only)
-  each still stop with a NaN between 41 µs and 70 µs. The named instance
-  is only the first HBT that ngspice checks.
-* At the stop 26 HBTs are saturated with 0.6 V to 0.9 V on their
-  base-collector junction (38 with 0.4 V or more): the loop followers, the injection and the
-  ladder's up-shift devices, all with collectors on vcr (0.72 V) under log
-  and loop nodes near 1.6 V. No operating point of the filter exists at
-  that supply and every loop rails; the NaN appears in that state. Which
-  evaluation first gives it was not found.
-
-Tried, not kept: a start-up sequencer that keeps the signal path at zero
-current until the reference has settled. The reference's settling detector
-already drives the output filter's bypass; its inverted output ``hold`` held
-every gate line of naglad_bias off (vpf, vpu and vpk pulled to vdd, vnf
-pulled to vss). The fixed lines were released first, and the code and boost
-lines followed through a 10 µs RC lag, about 15 µs later and over a few
-microseconds. vnu was not switched: it mirrors vpu's diode, so the ladder's
-sources and sinks come up together. The runs that led to it and its result:
-
-* With the lines held by ideal sources until 150 µs the ramp passes and the
-  run stops 0.35 µs after an abrupt release of every line at 3.3 V.
-  Releasing only the fixed lines, or only the code lines, passes; fixed
-  lines first and code lines 10 µs later passes; the reverse order stops
-  1.3 µs after the second release; a 20 µs release of all lines passes.
-* A first sequencer put the RC lag on ``hold`` itself; the lag loaded the
-  detector's slow inverter, ``hold`` trailed the supply, the lines came
-  half on at 30 µs and the run stopped at 38.7 µs. The lag was then moved
-  to the buffered ``en``.
-* A pull-down on vnu released by its own lag held the ladder's sinks off
-  while its sources came up (vcr fell to 1.42 V) and the run stopped at
-  112.9 µs. Removed; vnu follows vpu.
-* With 1 µs steps the run stops at 98 µs, when ``hold`` falls through the
-  inverter threshold (the signal path is still off then). With the step
-  limited to 0.25 µs the whole 200 µs hand-deck run (which starts from
-  zero with ``uic`` and computes no operating point first) passes at tt:
-  the reference is settled by 60 µs, the fixed lines release at 99 µs and
-  the code lines at 112 µs, and the output current is 251 µA at 200 µs
-  (324 µA at the settled operating point; the difference is the input
-  coupling capacitor still charging through the source's 20 kΩ).
-* It was not kept because it broke the operating point: with ``hold``
-  able to switch the whole signal path off, the whole filter's operating
-  point at tt, code 8 failed (gmin stepping, source stepping and the
-  transient fallback all stopped, with nan on every node; ``signoff sim``
-  ac and startup at tt and slow). The likely cause, not shown, is that the
-  op from zero passes through the held state, where every node of the
-  signal path sits on leakage. A sequencer
-  needs a hold that the op cannot reach, or a release that does not
-  depend on the detector's level.
-* Open: while the code lines come up, the E cell next to the boost tap
-  (xs6) and the tap's loop ring for about 0.7 µs at several hundred MHz,
-  with the loop node swinging 1.9 V, before they settle. It costs about
-  16,000 time steps (7 of the 7.5 minutes of that hand-deck run at tt).
-  The tap's reference is starved at boost code 0 (0.4 µA trickle), so its loop
-  device is off and the tap's emitters float while x6 and x7 rise. Not
-  analysed further yet.
-
-Fourth look, with the E-cell loops found unstable (next entry) and a power-on
-hold:
-
-* The stop is not slow convergence. With 1 µs steps the run advances in
-  0.16 µs steps up to 52.75 µs with nothing moving fast, and then one Newton
-  attempt fails. ngspice does not start the next, shorter attempt from the
-  last accepted point for the kit's OSDI devices (the hv MOS and the rppd and
-  rhigh resistors evaluate the previous iterate, and only the built-in devices
-  predict from their saved states, per ngspice's transient and OSDI load
-  code), so every retry starts from the failed iterate and the step collapses.
-  A diverging attempt is therefore fatal, and the circuit must not move faster
-  than the step control follows.
-* Holding every source gate line at vdd with ideal sources until the supply
-  had settled let the ramp pass (third look). A product hold needs to be
-  invisible at DC and under gmin stepping, which pulls every node towards
-  vss. Four versions were tried at tt, code 8:
-
-  * PMOS switches on the three source lines with their gates on an RC to
-    vdd: the ramp passed, but the operating point failed (dynamic and true
-    gmin stepping and source stepping), because the 3 MΩ gate node sits near
-    vss while gmin is large and the hold is then on.
-  * NMOS switches, gated by the supply slope across a capacitor into a
-    resistor to vss, that short the DAC input and the fixed-current diode:
-    the operating point converged (32 s), but with the line currents only
-    stolen, not the lines held, the ramp stopped at 59.2 µs.
-  * The same slope node driving a degenerated NMOS and 40 kΩ to hold the
-    source lines at vdd: the NMOS threshold left the hold off below 1.3 V of
-    supply and the ramp stopped at 53.1 µs.
-  * A wide NMOS without degeneration: the ramp passed at tt in 400 s, most of
-    it in 1 µs of E-cell oscillation while the lines came up. At slow the
-    threshold (about 1 V at -40 °C) released the hold only near 275 µs.
-
-  The kept version (``naglad_hold``) references the slope node to a replica
-  NMOS diode at about 1 µA, so the hold turns on with a few tens of
-  millivolts of slope signal and releases when the signal has decayed, at
-  any threshold. At DC the hold NMOS carries twice the trickle and the
-  switches see 0.1 V of gate drive.
-* With one hold for all three lines and the E-cell compensation the startup
-  row read ptat_ratio 1.0006 at tt and 0.9998 at fast, and at slow the run
-  stopped at 154.1 µs, when the lines came up together: every E-cell loop
-  node swung by 2 V at 10 MHz to 20 MHz with the ladder, at partial bias and
-  -40 °C. The code lines now have their own hold node (``hold2``), released
-  about 10 µs after the fixed lines, the order that passed with ideal
-  sources.
-* The reference's own start at slow (-40 °C, near 1.25 V of supply) stopped
-  the run at 41.5 µs in some versions with 1 µs steps, in 0.2 µs steps with
-  nothing moving fast. The bench now limits the step to 0.1 µs, which
-  follows the reference loop's 330 kHz crossover; that start then passes in
-  every run.
-* With both, the startup row reads ptat_ratio 1.0006 at tt and at slow (the
-  output current at 300 µs is 0.785 and 0.716 of its settled value, as the
-  input coupling capacitor still charges). At fast the run stops at 110.8 µs,
-  as the code lines come up: at 125 °C the hold's time constant is shortest,
-  and the lines are released 3 µs and 9 µs after the supply stops rising,
-  while r0 and the collector rail are still rising. A 30 µs and a 40 µs time
-  constant moved that stop to 122.9 µs and 136.6 µs, and with 40 µs the slow
-  run stopped at 263.9 µs. Not fixed: the startup row stays pending at fast
-  (``signoff sim`` startup runs at each corner).
-* The hold reacts to the supply's slope, not its level, so a slow ramp
-  leaves it off: the whole-filter transient at tt stops at 204 µs on a
-  300 µs ramp and at 691 µs on a 1 ms ramp, and a step from 3.0 V to 3.6 V in
-  1 µs at slow turns it on again, with the output at zero for 36 µs (schematic
-  review runs, design review D4 and D5). Not fixed: a hold released by the
-  supply's level, armed once per power-up, is left for the slow-ramp row.
+Tried and replaced: a hold triggered by the supply's slope (``naglad_hold``,
+a capacitor into a replica NMOS diode at about 1 µA). It read ptat_ratio
+1.0006 at tt and slow, but at fast the run stopped at 110.8 µs, and a slope
+hold leaves the lines free on a slow ramp: the run stopped at 204 µs on a
+300 µs ramp and at 691 µs on a 1 ms ramp (design review R31). A hold whose
+gate node was an RC to vdd broke the operating point, because under gmin
+stepping the RC node sits near vss and the hold is on; so does a sequencer
+that lets the op pass through the held state. The level-triggered power-on
+that replaced it is the entry "Power-on and the code-line release".
 
 E-cell and tap loops had no phase margin
 ----------------------------------------
@@ -692,15 +557,99 @@ crosses a jump where the bias comes up. Fix: none yet; thd joins fc_low,
 fc_high and gain in ``signoff/pending``, and the mismatch work (unit-instance
 devices, the reference's spread, the level loop) takes it up.
 
-Start-up transient after the third revision
--------------------------------------------
+Power-on and the code-line release
+----------------------------------
 
-Failure: in the clean-clone run of fc36f06 the 100 µs supply-ramp transient
-stops at 209.2 µs at slow (timestep too small at the compressor's input HBT
-xqin1) and does not finish within the bench's 8 minutes at tt and fast; on
-the previous revision tt and slow gave ptat_ratio 1.0006. Cause: not
-isolated. The hold's resistor is now an NMOS whose gate is vdd, so it is far
-larger while the supply is low and holds rise up longer, and the lines now
-include vrc, vfc and vcl, which come up with gr0; either can change the
-order in which the loops start. Fix: none in this revision; the row stays
-pending for the level-triggered power-on, which replaces the hold.
+Failure: the slope-triggered hold left the lines free on a slow ramp (entry
+"Supply ramp stops near 1.7 V"), and after the third revision the 100 µs
+ramp stopped at 209.2 µs at slow and ran out of the bench's 8 minutes at tt
+and fast (clean-clone run of fc36f06).
+
+Fix, part one: ``naglad_por`` holds the three source gate lines at vdd by
+supply level. A Brokaw pair (eight Nx = 2 instances against sixteen Nx = 8,
+each its own instance) compares a tap of a 100 kΩ divider with its own
+ΔVBE; hysteresis from the fixed line's release ramp moves the tap from
+0.415 vdd to 0.45 vdd. The fixed line comes free 9 µs to 14 µs after the
+release and the code and boost lines 38 µs to 55 µs after it (tt, ``signoff
+sim`` por). The
+detector's supply current is 53 µA to 200 µA over the corners. por_release
+(``signoff sim`` por, 12 samples at -40 °C and 125 °C): at most 2.684 V at
+tt, 2.701 V at slow, 2.678 V at fast against 2.8 V; re-hold 2.33 V to
+2.51 V.
+
+The operating-point search is what shapes the circuit. ngspice's dynamic
+gmin stepping shunts every node to ground, from 1 mS down, and the filter's
+bias comes up near 10 µS. A first cut at a tenth of this current, whose hold
+driver was a 2 µm PMOS on the comparator output, held every line through the
+search (gshunt-held runs from 1e-4 S to 1e-8 S showed the hold on) and the
+whole filter found no operating point. Now every node that can hold the lines
+(hold, hf, hu) is pulled up only weakly and dies under that shunt, the
+switch gates come from inverters that sit at vdd while their input is dead,
+and the detector has decided to release long before the 0.5 µm by 400 µm
+pull-up on hold comes alive. An RC on the hysteresis device's gate (hyg)
+let direct Newton find a false solution with that node at 2e13 V in one tt,
+-40 °C sample; the device is now gated by hf directly and the sample
+converges. With the detector in place the whole filter's operating point
+converges at tt, slow and fast, codes 0, 8 and 15, -40 °C and 125 °C
+(``signoff sim`` ac, nominal).
+
+Failure, part two: with the detector in place the startup transient at tt
+stopped at 96.4 µs, 0.4 µs after the code lines began to fall. Three
+attempts (hand decks of the startup bench at tt, code 8):
+
+1. Inverter-driven release, code lines 6 µs after the fixed line, while vdd
+   still rises (3.17 V): stop at 96.4 µs. vpu fell at 0.8 V/µs (the DAC's
+   current into the line's 40 pF), the ladder's log nodes rose from 0.1 V to
+   0.5 V to r0 within about 100 ns, and the ladder's source HBTs heated by
+   up to 26 K on the current pulses.
+2. Code lines released 22 µs after the supply settled (5.4 pF to 10 pF on
+   hu): stop at 122.4 µs. The supply ramp is not the cause.
+3. A slow switch gate: an ideal 20 µs or 60 µs ramp on gu, and the product's
+   Miller capacitor (2.8 pF from gu to hu, gu at about 0.16 V/µs). All three
+   pass: I_in0 342.4 µA against 342.3 µA settled at 150 µs and 170 µs. The
+   same Miller capacitor without the 5.4 pF on hu, which releases the code
+   lines about 15 µs earlier, stopped at 112.0 µs: passing is not robust. And
+   while the code lines come up the whole ladder rings rail to rail for
+   about 2.5 µs (E-cell loop nodes k between 0.3 V and 1.5 V, log nodes
+   jumping 1 V in 10 ns, a period of 70 ns to 90 ns, r0 lifted to 1.35 V),
+   and the run takes about 33,000 time steps there: 25.6 minutes at tt,
+   where the bench allows 8.
+
+The Miller capacitor is kept. The ringing starts as the code lines pass
+about 2.5 V and dies when they are within about 10 mV of their final level,
+whatever the release speed, so it is a large-signal recovery of the ladder
+from log nodes far below r0, not a small-signal instability at partial
+current (the ac bench is stable at code 0, at a third of this current). Not
+fixed: startup and startup_slow stay pending. Candidates: holding the log
+nodes near r0 while the code lines are held, or bounding the source
+followers' collector current.
+
+Operating-point cost and direct Newton
+--------------------------------------
+
+Failure: the clean-clone run of fc36f06 took about 340 CPU-minutes; an ac run
+took about 48 s, most of it in the operating point. Cause: the whole filter
+has 9,025 equations and 1,211 OSDI devices, and every operating point goes
+through dynamic gmin stepping (3,444 iterations, 17 s to 20 s). Direct Newton
+fails at the first iteration with NaN: one diode-connected hv NMOS fed by an
+ideal 10 µA source already does, because the kit's PSP model has no
+junction limiting. Nodesets on the bias lines made the search fail
+altogether. So direct Newton is not possible for this circuit, and the cost
+was cut in the benches instead: each ac, noise and boost deck runs its
+analyses on one operating point without an explicit op first (ac 40.7 s to
+18.9 s), and each transient is only as long as its measurement (step: edge
+at 10 ns, 170 ns; thd: 0.6 µs with two periods; power: 0.4 µs averaged over
+0.2 µs to 0.4 µs). The thd and power figures moved by under 0.06 % of
+themselves (tt: 0.1962 % THD, 40.02 mW). thd, power and
+vce keep an explicit op: a tone read through the bias probe's current picked
+up its ripple (0.210 % THD).
+
+Compressor emitter loop
+-----------------------
+
+Failure: the compressor's emitter loop had no row (design review R37).
+Fix: naglad_logcomp brings the loop out as ve_sense and ve_drive, the loops
+bench breaks it with the same Middlebrook injection as the other three, and
+the project row in_ve_loop_pm prints its margin. ``signoff sim`` loops,
+nominal: 61.1° at tt (crossover 3.24 GHz), 60.5° at slow, 61.4° at fast.
+

@@ -428,13 +428,21 @@ with their samples only by the whole sign-off.
    * - R31
      - The slope-triggered hold cannot cover a slow ramp.
      - blocking
-     - Not built yet: a level-triggered power-on.
-     - startup (pending); startup_slow (not built)
+     - ``naglad_por``: a supply-level detector with hysteresis holds the
+       three source gate lines at vdd until about 2.6 V and releases the
+       code lines after the fixed line, their switches ramped by a Miller
+       capacitor. The 100 µs ramp passes at tt in a hand deck, but the
+       ladder rings for about 2.5 µs as the code lines come up and the run
+       takes 25.6 minutes (design notes, Power-on and the code-line
+       release).
+     - startup and startup_slow (both pending)
    * - R32
      - The startup row printed the reference current ratio, not ΔVBE over
        VT·ln 8.
      - serious
-     - Not changed in this revision.
+     - The startup bench prints ptat_ratio as the core's ΔVBE over
+       VT·ln 8 at the end of the ramp (a B source on the core's nodes), and
+       the Io ratio at 150 µs as a second figure.
      - startup (pending)
    * - R33
      - vce_max at fast had 2 mV of margin (input HBT on the square wave's
@@ -464,14 +472,17 @@ with their samples only by the whole sign-off.
    * - R36
      - Documents disagreed with the runs, and the notes read as a diary.
      - minor
-     - Each figure in the new entries names its run; the notes keep
-       failure, cause, fix and run.
+     - The notes keep failure, cause, fix and run for each entry; the
+       start-up diary is condensed into one entry and the power-on, the
+       operating-point cost and the emitter loop have their own.
      - reading
    * - R37
      - The compressor's emitter loop had no row.
      - minor
-     - Not built yet (its margin is not printed as a row).
-     - in_ve_loop_pm (not built)
+     - The loop is brought out as ve_sense and ve_drive and broken in the
+       loops bench: 61.1° at tt, 60.5° at slow, 61.4° at fast
+       (``signoff sim`` loops, nominal).
+     - in_ve_loop_pm
    * - R38
      - A level loop's replica ratio becomes the gain error.
      - blocking
@@ -498,5 +509,7 @@ with their samples only by the whole sign-off.
    * - R42
      - The power-on release could exceed 3.0 V under mismatch.
      - serious
-     - Not built yet (with R31).
-     - por_release (not built)
+     - The pair is eight Nx = 2 instances against sixteen Nx = 8, with
+       wide emitter resistors: 12 samples at each corner and temperature
+       release at 2.519 V to 2.701 V (``signoff sim`` por).
+     - por_release

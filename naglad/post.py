@@ -15,10 +15,6 @@ from naglad.vce import hbt_terminals, worst_vce
 IN0_UA = (200.0, 600.0)
 IREF_UA = (8.0, 30.0)
 
-# the least share of its settled output a filter that came up shows at the
-# end of the start-up run
-OUTPUT_UP = 0.5
-
 # noise band start, stated here and in the noise deck
 NOISE_START_HZ = 1e3
 
@@ -245,33 +241,6 @@ def check():
     print(f"operating point checked, I_in0 {in0:.4g} uA")
 
 
-def startup():
-    log = open(_path("run.log"), errors="replace").read()
-    lowered = log.lower()
-    for mark in ("simulation(s) aborted", "timestep too small"):
-        if mark in lowered:
-            raise MeasureError(f"the start-up transient stopped: '{mark}'")
-    settled = printed_figures(log, "iref_settled_ua")
-    ramp = printed_figures(log, "iref_ramp_end_ua")
-    final = printed_figures(log, "iref_final_ua")
-    output_settled = printed_figures(log, "iout_settled_ua")
-    output_final = printed_figures(log, "iout_final_ua")
-    if not settled or not ramp or not final:
-        raise MeasureError("the start-up deck printed no reference currents")
-    if not output_settled or not output_final:
-        raise MeasureError("the start-up deck printed no output currents")
-    if not IREF_UA[0] <= settled[0] <= IREF_UA[1]:
-        raise MeasureError(f"settled reference current {settled[0]:.4g} uA is dead")
-    # The input coupling capacitor still charges at the end of the run and
-    # holds the output below its settled value, so only a dead filter fails here.
-    output_ratio = output_final[0] / output_settled[0]
-    if not OUTPUT_UP <= output_ratio <= 1 / OUTPUT_UP:
-        raise MeasureError(f"the filter's output is at {output_ratio:.3g} of its settled value: it did not come up")
-    _print("ptat_ratio", ramp[0] / settled[0])
-    _print("final_ratio", final[0] / settled[0])
-    _print("output_ratio", output_ratio)
-
-
 def window_mean(time, values, start, stop):
     """Time average of a transient over [start, stop], as ngspice's meas avg."""
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
@@ -342,7 +311,7 @@ def cell_loops():
 
 def main(argv):
     steps = {"ac": ac, "boost": boost, "thd": thd, "noise": noise, "vce": vce, "check": check,
-             "startup": startup, "step": step, "loops": loops, "cell_loops": cell_loops}
+             "step": step, "loops": loops, "cell_loops": cell_loops}
     if len(argv) != 2 or argv[1] not in steps:
         sys.exit("usage: python3 -m naglad.post {" + "|".join(steps) + "}")
     print(f"post {argv[1]} in {os.environ.get('SIGNOFF_DIR', '.')}")

@@ -251,28 +251,6 @@ def test_device_of_groups_parts():
     assert post.device_of("onoise_total_n.xdut.xm.nsg13_hv_nmos") == "xdut.xm"
 
 
-def test_startup_script(run_dir, capsys):
-    (run_dir / "run.log").write_text("iref_settled_ua = 15.6\niref_ramp_end_ua = 14.04\niref_final_ua = 15.6\n"
-                                     "iout_settled_ua = 320\niout_final_ua = 240\n")
-    post.startup()
-    found = figures(capsys)
-    assert found["ptat_ratio"] == pytest.approx(0.9, abs=1e-6)
-    assert found["output_ratio"] == pytest.approx(0.75, abs=1e-6)
-
-
-@pytest.mark.parametrize("log", [
-    "iref_settled_ua = 0.001\niref_ramp_end_ua = 0.001\niref_final_ua = 0.001\n",
-    "Timestep too small\niref_settled_ua = 15.6\niref_ramp_end_ua = 15.6\niref_final_ua = 15.6\n",
-    "iref_settled_ua = 15.6\n",
-    "iref_settled_ua = 15.6\niref_ramp_end_ua = 15.6\niref_final_ua = 15.6\n",
-    "iref_settled_ua = 15.6\niref_ramp_end_ua = 15.6\niref_final_ua = 15.6\niout_settled_ua = 320\niout_final_ua = 3\n",
-])
-def test_startup_script_fails(run_dir, log):
-    (run_dir / "run.log").write_text(log)
-    with pytest.raises(MeasureError):
-        post.startup()
-
-
 def test_loops_script(run_dir, capsys):
     frequency = np.logspace(3, 10, 701)
     s = 2j * np.pi * frequency

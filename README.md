@@ -11,7 +11,7 @@ feedforward tap that leaves the group delay flat.
              fc_code[3:0] boost_code[1:0]
                     |        |
  naglad_ref --> naglad_dac --+--> naglad_bias --> gate lines, r0, vrc, vfc, vcl, vcr
-                                  naglad_hold  --> source lines held at vdd while vdd rises
+                                  naglad_por   --> source lines held at vdd below about 2.6 V
  iin --> naglad_logcomp --> naglad_ladder -----------------> naglad_out --> iout
          (EP input loop,    RS C1 L2 C3 L4 C5 L6             C7 RL expander,
           injection)        boost tap (v5, v7, iL6) ------>  output cascode
@@ -53,8 +53,13 @@ with their samples. `signoff/pending` lists every open row with its reason.
 
 vce_max meets its row but not the 100 mV margin the design aims for at slow
 (the compressor's xqa1 on the square wave's edge) and fast (an E-cell
-reference on that edge); see the design notes. The startup transient stops at
-209.2 µs at slow and does not finish within its 8 minutes at tt and fast.
+reference on that edge); see the design notes. The startup row is from the
+earlier slope-triggered hold; with the level-triggered power-on a hand deck
+of the bench at tt passes in 25.6 minutes and the bench runs out of its 8
+(design notes, Power-on and the code-line release). Loops after the
+power-on (`signoff sim` loops, nominal): in_ve_loop_pm 61.1° tt, 60.5° slow,
+61.4° fast; por_release (`signoff sim` por, 12 samples, −40 °C and 125 °C)
+at most 2.684 V tt, 2.701 V slow, 2.678 V fast against 2.8 V.
 
 Under mismatch (12 fixed-seed samples, at −40 °C and 125 °C for the cutoff
 rows, 8 for thd) a large share of the samples reach no operating point
@@ -126,15 +131,17 @@ the closed loop. The cell_loops bench does the same for one E cell and the boost
 each on the filter's own reference, DAC and bias lines with its log-node
 bases on r0, and gives the project's rows ecell_loop_pm and tap_loop_pm.
 
-The startup bench ramps vdd from 0 V over 100 µs and simulates 300 µs from
-zero (`uic`) in steps of at most 0.1 µs. It reads the reference current at the
-DAC input at the end of the ramp over its settled value (ptat_ratio) and fails
-unless the filter's output current at 300 µs is at least half its settled
-value; the input coupling capacitor is still charging then, which holds it
-near 0.7 to 0.8 of it. The power-on hold releases the fixed lines and then the
-code lines some 3 µs to 70 µs after the supply stops rising, depending on the
-corner. It acts on the supply's slope, so a slow ramp is not covered yet
-(`signoff/pending`).
+The startup bench settles the operating point at full supply, then ramps vdd
+from 0 V over 100 µs and simulates 150 µs from zero (`uic`) in steps of at
+most 0.1 µs. ptat_ratio is the reference core's ΔVBE over VT·ln 8 at the end
+of the ramp; the Io ratio (I_in0 at 150 µs over its settled value) is the
+second figure, and the run fails when I_in0 or the output current is outside
+half to twice its settled value. The startup_slow bench ramps vdd over 10 ms
+with a 1 µs step limit, then starts from every node at zero at a constant
+3.0 V, and its row asks I_in0 within 2 % of its settled value after each.
+The por bench runs the power-on detector alone on a rising and falling
+supply and prints its release and re-hold levels and the lines' release
+times.
 
 The headroom bench is a design record with no row: one whole-filter
 operating point (code 15 unless a run sets another) with every MOS's ids,
