@@ -33,6 +33,7 @@ echo "ramp_in0_ratio = $&ramp_in0_ratio"
 alterparam vdd=3.0
 alterparam vdd_start=3.0
 reset
+save i(vpref) i(vpin0) i(vmeas)
 op
 let iref_ua = 1e6*i(vpref)
 let in0_ua = 8e6*i(vpin0)

@@ -5,8 +5,8 @@ import sys
 import numpy as np
 
 from naglad.measure import MeasureError
-from naglad.post import FALLBACK_MARKS, printed_figures
-from naglad.raw import read_raw
+from naglad.post import FALLBACK_MARKS, _print, _raw, printed_figures, read_log
+from naglad.post import _vector as _any_vector
 
 # A live detector draws 50 to 200 uA at full supply. A held line at the
 # operating point shows as about a milliampere through the switches.
@@ -25,26 +25,8 @@ RELEASE_SHARE = 0.9
 LINES = ("vpf", "vpu", "vpk")
 
 
-def _path(name):
-    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
-
-
 def _vector(data, name):
-    for key in (name, f"v({name})", f"i({name})"):
-        if key in data:
-            return np.real(data[key])
-    raise MeasureError(f"vector {name} missing; found {sorted(data)[:20]}")
-
-
-def _raw(name):
-    path = _path(name)
-    if not os.path.exists(path):
-        raise MeasureError(f"{path} missing")
-    return read_raw(path)
-
-
-def _print(name, value):
-    print(f"{name} = {value:.6g}")
+    return np.real(_any_vector(data, name))
 
 
 def check_log(text):
@@ -155,10 +137,7 @@ def ramp_figures(data):
 def main():
     print(f"post por in {os.environ.get('SIGNOFF_DIR', '.')}")
     try:
-        path = _path("run.log")
-        if not os.path.exists(path):
-            raise MeasureError(f"{path} missing")
-        bias = check_log(open(path, errors="replace").read())
+        bias = check_log(read_log())
         print(f"operating point at full supply: {bias:.4g} uA")
         check_released(_raw("por_op.raw"))
         figures = ramp_figures(_raw("por.raw"))

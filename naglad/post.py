@@ -105,11 +105,16 @@ def check_run(text):
     return in0[0]
 
 
-def _checked_log():
+def read_log():
+    """The run's ngspice log; a missing log fails."""
     path = _path("run.log")
     if not os.path.exists(path):
         raise MeasureError(f"{path} missing")
-    return check_run(open(path, errors="replace").read())
+    return open(path, errors="replace").read()
+
+
+def _checked_log():
+    return check_run(read_log())
 
 
 def ac():
@@ -309,13 +314,17 @@ def cell_loops():
     _loop_margins((("ecell", "ecell_pm_deg"), ("tap", "tap_pm_deg")))
 
 
-def main(argv):
-    steps = {"ac": ac, "boost": boost, "thd": thd, "noise": noise, "vce": vce, "check": check,
-             "step": step, "loops": loops, "cell_loops": cell_loops}
+def run_step(module, steps, argv):
+    """Run the bench script argv[1] of steps, as python3 -m module."""
     if len(argv) != 2 or argv[1] not in steps:
-        sys.exit("usage: python3 -m naglad.post {" + "|".join(steps) + "}")
+        sys.exit(f"usage: python3 -m {module} {{" + "|".join(steps) + "}")
     print(f"post {argv[1]} in {os.environ.get('SIGNOFF_DIR', '.')}")
     steps[argv[1]]()
+
+
+def main(argv):
+    run_step("naglad.post", {"ac": ac, "boost": boost, "thd": thd, "noise": noise, "vce": vce, "check": check,
+                             "step": step, "loops": loops, "cell_loops": cell_loops}, argv)
 
 
 if __name__ == "__main__":

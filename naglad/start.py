@@ -1,9 +1,8 @@
 """Figures of the start-up benches"""
-import os
 import sys
 
 from naglad.measure import MeasureError
-from naglad.post import check_run, printed_figures
+from naglad.post import _print, check_run, printed_figures, read_log, run_step
 
 # the least share of its settled value that a filter which came up shows at
 # the end of a start-up run, for I_in0 and the output current
@@ -13,13 +12,6 @@ UP_RATIO = 0.5
 IN0_SETTLED = 0.1
 
 
-def _log():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    if not os.path.exists(path):
-        raise MeasureError(f"{path} missing")
-    return open(path, errors="replace").read()
-
-
 def _one(log, name, count=1):
     values = printed_figures(log, name)
     if len(values) != count:
@@ -27,12 +19,8 @@ def _one(log, name, count=1):
     return values
 
 
-def _print(name, value):
-    print(f"{name} = {value:.6g}")
-
-
 def startup():
-    log = _log()
+    log = read_log()
     check_run(log)
     reference = _one(log, "iref_ua")[0]
     in0 = _one(log, "in0_ua")[0]
@@ -56,7 +44,7 @@ def startup():
 
 
 def startup_slow():
-    log = _log()
+    log = read_log()
     check_run(log)
     errors = []
     for start in ("ramp", "zero"):
@@ -71,11 +59,7 @@ def startup_slow():
 
 
 def main(argv):
-    steps = {"startup": startup, "startup_slow": startup_slow}
-    if len(argv) != 2 or argv[1] not in steps:
-        sys.exit("usage: python3 -m naglad.start {" + "|".join(steps) + "}")
-    print(f"post {argv[1]} in {os.environ.get('SIGNOFF_DIR', '.')}")
-    steps[argv[1]]()
+    run_step("naglad.start", {"startup": startup, "startup_slow": startup_slow}, argv)
 
 
 if __name__ == "__main__":

@@ -3,20 +3,10 @@ import numpy as np
 import pytest
 
 from naglad import por
+from conftest import figures, write_raw
 from naglad.measure import MeasureError
 
 GOOD_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nbias_ua = 78.7\n"
-
-
-def write_raw(path, columns):
-    """Write a real ngspice binary raw file; the first column is the scale."""
-    names = list(columns)
-    points = len(columns[names[0]])
-    lines = ["Title: test", "Date: none", "Plotname: test", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
-    table = np.column_stack([np.asarray(columns[name], dtype=np.float64) for name in names])
-    path.write_bytes(("\n".join(lines + ["Binary:"]) + "\n").encode() + table.tobytes())
 
 
 def ramp_run(release=2.6, rehold=2.4, full=3.3, lag_us=(12.0, 20.0, 20.0), reholds=True):
@@ -43,18 +33,9 @@ def ramp_run(release=2.6, rehold=2.4, full=3.3, lag_us=(12.0, 20.0, 20.0), rehol
 def run_dir(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "run.log").write_text(GOOD_LOG)
-    write_raw(tmp_path / "por_op.raw", {"v(vdd)": [3.3], "v(vpf)": [2.1], "v(vpu)": [2.1], "v(vpk)": [2.1]})
-    write_raw(tmp_path / "por.raw", ramp_run())
+    write_raw(tmp_path / "por_op.raw", {"v(vdd)": [3.3], "v(vpf)": [2.1], "v(vpu)": [2.1], "v(vpk)": [2.1]}, complex_data=False)
+    write_raw(tmp_path / "por.raw", ramp_run(), complex_data=False)
     return tmp_path
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ", 1)
-            found[name.strip()] = float(value)
-    return found
 
 
 def test_levels_times_and_current(run_dir, capsys):
@@ -90,14 +71,14 @@ def test_dead_or_missing_bias_fails(log):
 
 def test_held_operating_point_fails(run_dir):
     print("an operating point that holds a line fails")
-    write_raw(run_dir / "por_op.raw", {"v(vdd)": [3.3], "v(vpf)": [2.1], "v(vpu)": [3.29], "v(vpk)": [2.1]})
+    write_raw(run_dir / "por_op.raw", {"v(vdd)": [3.3], "v(vpf)": [2.1], "v(vpu)": [3.29], "v(vpk)": [2.1]}, complex_data=False)
     with pytest.raises(SystemExit):
         por.main()
 
 
 def test_no_rehold_fails(run_dir):
     print("a detector that stays released down to 2.0 V fails")
-    write_raw(run_dir / "por.raw", ramp_run(reholds=False))
+    write_raw(run_dir / "por.raw", ramp_run(reholds=False), complex_data=False)
     with pytest.raises(SystemExit):
         por.main()
 

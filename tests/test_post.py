@@ -8,23 +8,11 @@ import pytest
 from scipy import signal
 
 from naglad import post
+from conftest import figures, write_raw
 from naglad.measure import MeasureError, cutoff, delay_variation_pct, loop_gain, phase_margin, thd_pct
 from naglad.raw import read_raw
 
 GOOD_LOG = "in0_ua = 330.1\niref_ua = 15.6\n"
-
-
-def write_raw(path, columns, complex_data=True):
-    """Write an ngspice binary raw file; the first column is the scale."""
-    names = list(columns)
-    points = len(columns[names[0]])
-    lines = ["Title: test", "Date: none", "Plotname: test",
-             f"Flags: {'complex' if complex_data else 'real'}",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
-    dtype = np.complex128 if complex_data else np.float64
-    table = np.column_stack([np.asarray(columns[name], dtype=dtype) for name in names])
-    path.write_bytes(("\n".join(lines + ["Binary:"]) + "\n").encode() + table.tobytes())
 
 
 def seventh_order(fc_hz, frequency):
@@ -39,15 +27,6 @@ def run_dir(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "run.log").write_text(GOOD_LOG)
     return tmp_path
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ", 1)
-            found[name.strip()] = float(value)
-    return found
 
 
 # measurements
