@@ -88,7 +88,8 @@ cutoff, gain and THD:
 
 It also writes the magnitude and group-delay plot `build/ac_tt_code8.png`.
 `doc/ac_tt_code8.png` is that plot from `make demo` in a fresh clone of
-commit 913dfc5 (schematic, tt, code 8: 84.8 MHz, 5.00 % group-delay variation).
+commit 5a43e47 (schematic, tt, code 8: 84.8 MHz, 5.00 % group-delay variation;
+`make demo` took 4.6 minutes there, with an empty HOME and no venv on PATH).
 
 Run the tests (pytest, then `signoff run signoff/naglad.toml`):
 
