@@ -26,15 +26,17 @@ echo "iout_settled_ua = $&iout_settled_ua"
 echo "ptat_settled = $&ptat_settled"
 
 * Follow the reference loop (330 kHz crossover) with 0.1 us steps, and run
-* 50 us past the ramp, so that a filter the power-on has released shows up.
-tran 0.1u 150u 0 0.1u uic
-meas tran ptat_ramp_end find v(ptat) at=100u
+* 100 us past the ramp: at slow, -40 C the power-on releases the code lines
+* about 75 us after the supply passes 2.6 V, near 87 us.
+tran 0.1u 200u 0 0.1u uic
+meas tran ptat_at_end find v(ptat) at=100u
 meas tran iref_ramp_end find i(vpref) at=100u
-meas tran in0_final find i(vpin0) at=150u
-meas tran iout_final find i(vmeas) at=150u
+meas tran in0_final find i(vpin0) at=200u
+meas tran iout_final find i(vmeas) at=200u
 let iref_ramp_end_ua = 1e6*iref_ramp_end
 let in0_final_ua = 8e6*in0_final
 let iout_final_ua = 1e6*iout_final
+let ptat_ramp_end = ptat_at_end
 echo "ptat_ramp_end = $&ptat_ramp_end"
 echo "iref_ramp_end_ua = $&iref_ramp_end_ua"
 echo "in0_final_ua = $&in0_final_ua"

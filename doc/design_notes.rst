@@ -624,6 +624,18 @@ fixed: startup and startup_slow stay pending. Candidates: holding the log
 nodes near r0 while the code lines are held, or bounding the source
 followers' collector current.
 
+In the clean-clone run of 2516655 the startup bench ran out of its time at
+tt and fast; at slow (-40 °C, 3.0 V) it finished with the output still off
+at 150 µs, because there the power-on releases the code lines after the
+end of the run. That was the bench's window, not the circuit: it now runs
+to 200 µs. Every 10 ms ramp of startup_slow stopped with "timestep too
+small" at the power-on's release (8.58 ms and 8.85 ms at slow, -40 °C and
+125 °C; 7.11 ms and 7.29 ms at fast, vdd 2.56 V to 2.65 V), at the fixed
+line's release at fast, -40 °C (xlc.xqin1) and at the code lines' in the
+others (xbias.xfd1). On a slow ramp the filter is released at 2.6 V, below
+its 3.0 V range, so its loops start with less headroom than on the 100 µs
+ramp, where the supply is near 3.2 V by then.
+
 Operating-point cost and direct Newton
 --------------------------------------
 
@@ -643,6 +655,13 @@ at 10 ns, 170 ns; thd: 0.6 µs with two periods; power: 0.4 µs averaged over
 themselves (tt: 0.1962 % THD, 40.02 mW). thd, power and
 vce keep an explicit op: a tone read through the bias probe's current picked
 up its ripple (0.210 % THD).
+
+Not met: the clean-clone run of 2516655 took 365 CPU-minutes (51.5 minutes
+on 8 cores) against 200. Runs that gave a figure took about 220 of them (a
+converged ac run takes about 35 s with eight running at once, 19 s alone),
+runs that gave none about 145 (mismatch samples without an operating point
+running to their time-outs, and the startup benches). The samples are the
+mismatch work's; the whole run stays in ``signoff/pending``.
 
 Compressor emitter loop
 -----------------------

@@ -433,8 +433,9 @@ with their samples only by the whole sign-off.
        code lines after the fixed line, their switches ramped by a Miller
        capacitor. The 100 µs ramp passes at tt in a hand deck, but the
        ladder rings for about 2.5 µs as the code lines come up and the run
-       takes 25.6 minutes (design notes, Power-on and the code-line
-       release).
+       takes 25.6 minutes, and every 10 ms ramp stopped at the release
+       (clean-clone run of 2516655; design notes, Power-on and the
+       code-line release).
      - startup and startup_slow (both pending)
    * - R32
      - The startup row printed the reference current ratio, not ΔVBE over

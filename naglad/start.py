@@ -35,7 +35,7 @@ def startup():
     for label, final, settled in (("I_in0", in0_final, in0), ("the output", output_final, output)):
         ratio = final / settled
         if not UP_RATIO <= ratio <= 1 / UP_RATIO:
-            raise MeasureError(f"{label} is at {ratio:.3g} of its settled value 50 us after the ramp")
+            raise MeasureError(f"{label} is at {ratio:.3g} of its settled value 100 us after the ramp")
 
     _print("ptat_settled", ptat_settled)
     _print("ptat_ratio", ptat_end)

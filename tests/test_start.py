@@ -6,6 +6,8 @@ from naglad import start
 from naglad.measure import MeasureError
 
 GOOD_STARTUP = """iref_ua = 15.584
+ptat_at_end         =  1.026970e+00
+in0_final           =  4.280063e-05
 in0_ua = 342.263
 iout_settled_ua = 341.16
 ptat_settled = 1.02697
@@ -47,6 +49,7 @@ def test_startup_figures(run_dir, capsys):
     GOOD_STARTUP.replace("in0_final_ua = 342.405", "in0_final_ua = 0.2"),
     GOOD_STARTUP.replace("iout_final_ua = 264.873\n", ""),
     GOOD_STARTUP.replace("in0_ua = 342.263", "in0_ua = 0.01"),
+    GOOD_STARTUP + "ptat_ramp_end = 1.02697\n",
 ])
 def test_startup_fails_stopped_or_dead(run_dir, log):
     (run_dir / "run.log").write_text(log)

@@ -20,9 +20,9 @@ feedforward tap that leaves the group delay flat.
 ## Results
 
 Every figure is from the schematic (no layout is drawn yet), from the
-clean-clone CI run of commit fc36f06 (`.ci/run` with an empty HOME; `signoff
-run signoff/naglad.toml` took 77 minutes on 8 cores and ended SIGNOFF FAIL on
-the thd row alone, whose mismatch samples are now listed in
+clean-clone CI run of commit 2516655 (`.ci/run` with an empty HOME; it took
+51.5 minutes on 8 cores and 365 CPU-minutes, and `signoff run
+signoff/naglad.toml` ended SIGNOFF OPEN: every failing item is in
 `signoff/pending`), unless a cell names another run. Nominal means the corner
 without mismatch samples; tt is 27 °C and 3.3 V, slow is ss and wcs at −40 °C
 and 3.0 V, fast is ff and bcs at 125 °C and 3.6 V (vce_max runs every corner
@@ -40,37 +40,45 @@ with their samples. `signoff/pending` lists every open row with its reason.
 | gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.42 / 5.00 / 5.84 % | 4.94 / 4.73 / 4.85 % | 4.53 / 6.07 / 7.64 % |
 | step_tt overshoot, code 8 | ≤ 5 % | 1.16 % | | |
 | thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.196 % | 0.162 % | 0.298 % |
+| thd_stretch (stretch row) | ≤ 0.5 % | 0.196 % | 0.162 % | 0.298 % |
 | dynamic_range, code 8 | ≥ 45 dB | 48.4 dB | 47.3 dB | 49.4 dB |
+| dynamic_range_stretch (stretch row) | ≥ 50 dB | **48.4 dB** | **47.3 dB** | **49.4 dB** |
 | boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.86 / 6.10 / 5.81 dB | 6.89 / 6.42 / 6.09 dB | 7.03 / 6.06 / 5.78 dB |
 | vce_max at 3.6 V | ≤ 1.5 V | 1.327 V | 1.455 V | 1.429 V |
-| power, code 8, boost 3 | ≤ 50 mW | 40.0 mW | | |
+| power, code 8, boost 3 | ≤ 50 mW | 40.3 mW | | |
 | ref_loop_pm | ≥ 45° | 85.1° | 84.8° | 90.3° |
 | in_loop_pm | ≥ 45° | 50.8° | 51.1° | 51.0° |
 | ep_loop_pm | ≥ 45° | 71.0° | 72.1° | 70.4° |
+| in_ve_loop_pm (own row) | ≥ 45° | 61.1° | 60.5° | 61.4° |
 | ecell_loop_pm, codes 0 / 8 / 15 (own row) | ≥ 45° | 73.7 / 56.3 / 46.8° | 74.1 / 57.2 / 48.2° | 79.5 / 57.2 / 45.8° |
 | tap_loop_pm, code 8, boost 3 (own row) | ≥ 45° | 70.0° | 70.9° | 70.1° |
+| por_release, 12 samples, −40 °C and 125 °C (own row) | ≤ 2.8 V | 2.684 V | 2.701 V‡ | 2.678 V‡ |
 | startup, 100 µs ramp | 0.9 to 1.1 | **no figure** | **no figure** | **no figure** |
+| startup_slow, −40 °C and 125 °C (own row) | ≤ 2 % | | **no figure** | **no figure** |
 
 vce_max meets its row but not the 100 mV margin the design aims for at slow
 (the compressor's xqa1 on the square wave's edge) and fast (an E-cell
-reference on that edge); see the design notes. The startup row is from the
-earlier slope-triggered hold; with the level-triggered power-on a hand deck
-of the bench at tt passes in 25.6 minutes and the bench runs out of its 8
-(design notes, Power-on and the code-line release). Loops after the
-power-on (`signoff sim` loops, nominal): in_ve_loop_pm 61.1° tt, 60.5° slow,
-61.4° fast; por_release (`signoff sim` por, 12 samples, −40 °C and 125 °C)
-at most 2.684 V tt, 2.701 V slow, 2.678 V fast against 2.8 V.
+reference on that edge); see the design notes. ‡ por_release ran its samples
+only at tt in that run (the row now names all three corners); slow and fast
+are from `signoff sim` por with 12 samples at −40 °C and 125 °C on the same
+circuit. The startup bench ran out of its time at tt and fast, and at slow
+it ended with the output still off, because the power-on releases the code
+lines there after the bench's 150 µs (it now runs 200 µs). A hand deck of
+the bench at tt passes in 25.6 minutes: the ladder rings for about 2.5 µs as
+the code lines come up. Every 10 ms ramp of startup_slow stopped where the
+power-on releases the lines (design notes, Power-on and the code-line
+release).
 
 Under mismatch (12 fixed-seed samples, at −40 °C and 125 °C for the cutoff
-rows, 8 for thd) a large share of the samples reach no operating point
-within their bench's time: 31 of 72 for fc_low, 28 of 72 for fc_high, 16 of
-36 for gain and 8 of 24 for thd. Of those that do, the gain spreads from
-−4.76 dB to +1.85 dB (11 of 20 outside ±1 dB), the cutoff at code 0 reaches
-36.9 MHz and the one at code 15 falls to 70.2 MHz; THD stays within
-0.036 % to 0.408 %. The gain spread comes from HBT mismatch: the kit draws
-each npn13G2 instance's emitter area with a 10 % deviation whatever its Nx,
-so matched pairs built from two large instances match poorly (design notes).
-These are open and listed in `signoff/pending`.
+rows, 8 for thd) some samples reach no operating point within their bench's
+time: 16 of 72 for fc_low, 16 of 72 for fc_high, 8 of 36 for gain and 4 of 24
+for thd. Of those that do, the gain spreads from −2.39 dB to +2.09 dB (9 of
+28 outside ±1 dB), the cutoff at code 0 reaches 39.5 MHz (11 of 56 above
+30 MHz) and the one at code 15 falls to 86.0 MHz (5 of 56 below 100 MHz);
+THD stays within 0.018 % to 0.455 %. The gain spread comes from HBT
+mismatch: the kit draws each npn13G2 instance's emitter area with a 10 %
+deviation whatever its Nx, so matched pairs built from two large instances
+match poorly (design notes). These are open and listed in `signoff/pending`.
 
 ## Tools
 
@@ -133,11 +141,12 @@ each on the filter's own reference, DAC and bias lines with its log-node
 bases on r0, and gives the project's rows ecell_loop_pm and tap_loop_pm.
 
 The startup bench settles the operating point at full supply, then ramps vdd
-from 0 V over 100 µs and simulates 150 µs from zero (`uic`) in steps of at
+from 0 V over 100 µs and simulates 200 µs from zero (`uic`) in steps of at
 most 0.1 µs. ptat_ratio is the reference core's ΔVBE over VT·ln 8 at the end
-of the ramp; the Io ratio (I_in0 at 150 µs over its settled value) is the
-second figure, and the run fails when I_in0 or the output current is outside
-half to twice its settled value. The startup_slow bench ramps vdd over 10 ms
+of the ramp; io_ratio, the reference current at the DAC input at the end of
+the ramp over its settled value, is the second figure. The run fails when
+I_in0 or the output current at 200 µs is outside half to twice its settled
+value. The startup_slow bench ramps vdd over 10 ms
 with a 1 µs step limit, then starts from every node at zero at a constant
 3.0 V, and its row asks I_in0 within 2 % of its settled value after each.
 The por bench runs the power-on detector alone on a rising and falling
