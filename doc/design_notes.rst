@@ -628,7 +628,8 @@ In the clean-clone run of 2516655 the startup bench ran out of its time at
 tt and fast; at slow (-40 °C, 3.0 V) it finished with the output still off
 at 150 µs, because there the power-on releases the code lines after the
 end of the run. That was the bench's window, not the circuit: it now runs
-to 200 µs. Every 10 ms ramp of startup_slow stopped with "timestep too
+to 200 µs, and in the clean-clone run of 23188e1 it ran out of its time at
+every corner. In both runs every 10 ms ramp of startup_slow stopped with "timestep too
 small" at the power-on's release (8.58 ms and 8.85 ms at slow, -40 °C and
 125 °C; 7.11 ms and 7.29 ms at fast, vdd 2.56 V to 2.65 V), at the fixed
 line's release at fast, -40 °C (xlc.xqin1) and at the code lines' in the
@@ -656,8 +657,8 @@ themselves (tt: 0.1962 % THD, 40.02 mW). thd, power and
 vce keep an explicit op: a tone read through the bias probe's current picked
 up its ripple (0.210 % THD).
 
-Not met: the clean-clone run of 2516655 took 365 CPU-minutes (51.5 minutes
-on 8 cores) against 200. Runs that gave a figure took about 220 of them (a
+Not met: the clean-clone run of 23188e1 took 359 CPU-minutes (50.3 minutes
+on 8 cores) against 200, that of 2516655 365. In the latter, runs that gave a figure took about 220 of them (a
 converged ac run takes about 35 s with eight running at once, 19 s alone),
 runs that gave none about 145 (mismatch samples without an operating point
 running to their time-outs, and the startup benches). The samples are the

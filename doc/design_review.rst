@@ -434,7 +434,7 @@ with their samples only by the whole sign-off.
        capacitor. The 100 µs ramp passes at tt in a hand deck, but the
        ladder rings for about 2.5 µs as the code lines come up and the run
        takes 25.6 minutes, and every 10 ms ramp stopped at the release
-       (clean-clone run of 2516655; design notes, Power-on and the
+       (clean-clone runs of 2516655 and 23188e1; design notes, Power-on and the
        code-line release).
      - startup and startup_slow (both pending)
    * - R32
@@ -512,5 +512,5 @@ with their samples only by the whole sign-off.
      - serious
      - The pair is eight Nx = 2 instances against sixteen Nx = 8, with
        wide emitter resistors: 12 samples at each corner and temperature
-       release at 2.519 V to 2.701 V (``signoff sim`` por).
+       release at 2.517 V to 2.701 V (clean-clone run of 23188e1).
      - por_release

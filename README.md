@@ -20,8 +20,8 @@ feedforward tap that leaves the group delay flat.
 ## Results
 
 Every figure is from the schematic (no layout is drawn yet), from the
-clean-clone CI run of commit 2516655 (`.ci/run` with an empty HOME; it took
-51.5 minutes on 8 cores and 365 CPU-minutes, and `signoff run
+clean-clone CI run of commit 23188e1 (`.ci/run` with an empty HOME; it took
+50.3 minutes on 8 cores and 359 CPU-minutes, and `signoff run
 signoff/naglad.toml` ended SIGNOFF OPEN: every failing item is in
 `signoff/pending`), unless a cell names another run. Nominal means the corner
 without mismatch samples; tt is 27 °C and 3.3 V, slow is ss and wcs at −40 °C
@@ -52,22 +52,18 @@ with their samples. `signoff/pending` lists every open row with its reason.
 | in_ve_loop_pm (own row) | ≥ 45° | 61.1° | 60.5° | 61.4° |
 | ecell_loop_pm, codes 0 / 8 / 15 (own row) | ≥ 45° | 73.7 / 56.3 / 46.8° | 74.1 / 57.2 / 48.2° | 79.5 / 57.2 / 45.8° |
 | tap_loop_pm, code 8, boost 3 (own row) | ≥ 45° | 70.0° | 70.9° | 70.1° |
-| por_release, 12 samples, −40 °C and 125 °C (own row) | ≤ 2.8 V | 2.684 V | 2.701 V‡ | 2.678 V‡ |
+| por_release, 12 samples, −40 °C and 125 °C (own row) | ≤ 2.8 V | 2.684 V | 2.701 V | 2.678 V |
 | startup, 100 µs ramp | 0.9 to 1.1 | **no figure** | **no figure** | **no figure** |
 | startup_slow, −40 °C and 125 °C (own row) | ≤ 2 % | | **no figure** | **no figure** |
 
 vce_max meets its row but not the 100 mV margin the design aims for at slow
 (the compressor's xqa1 on the square wave's edge) and fast (an E-cell
-reference on that edge); see the design notes. ‡ por_release ran its samples
-only at tt in that run (the row now names all three corners); slow and fast
-are from `signoff sim` por with 12 samples at −40 °C and 125 °C on the same
-circuit. The startup bench ran out of its time at tt and fast, and at slow
-it ended with the output still off, because the power-on releases the code
-lines there after the bench's 150 µs (it now runs 200 µs). A hand deck of
-the bench at tt passes in 25.6 minutes: the ladder rings for about 2.5 µs as
-the code lines come up. Every 10 ms ramp of startup_slow stopped where the
-power-on releases the lines (design notes, Power-on and the code-line
-release).
+reference on that edge); see the design notes. por_release spans
+2.517 V to 2.701 V over its 72 samples. The startup bench ran out of its
+time at every corner: a hand deck of the bench at tt passes in 25.6
+minutes, because the ladder rings for about 2.5 µs as the code lines come
+up. Every 10 ms ramp of startup_slow stopped where the power-on releases the
+lines (design notes, Power-on and the code-line release).
 
 Under mismatch (12 fixed-seed samples, at −40 °C and 125 °C for the cutoff
 rows, 8 for thd) some samples reach no operating point within their bench's
