@@ -6,12 +6,19 @@ Naglad ac bench
 isig 0 src dc 0 ac 1
 
 .control
-save i(vmeas) @n.xpin0.xm.nsg13_hv_pmos[ids] @n.xpref.xm.nsg13_hv_pmos[ids]
+save i(vmeas) i(vin) @n.xpin0.xm.nsg13_hv_pmos[ids] @n.xpref.xm.nsg13_hv_pmos[ids]
 
-* 200 points a decade, so the group delay is read finely enough up to fc
-ac dec 200 1e6 1e9
+* from 1 kHz, so the delay's low-frequency reference lies below every bias
+* line's pole; 200 points a decade read the delay finely enough up to fc
+ac dec 200 1e3 1e9
+
+* Cutoff and gain are read from the output over the source current. The
+* delay is read from the output over the current that enters iin, because
+* the coupling capacitor's own delay near 1 kHz is a thousand times the
+* filter's, and no model of it divides out that closely.
 let h = i(vmeas)
-write ac.raw h
+let hin = i(vmeas)/i(vin)
+write ac.raw h hin
 
 * bias probes from the operating point of the ac run
 let in0 = real(@n.xpin0.xm.nsg13_hv_pmos[ids])

@@ -12,7 +12,7 @@ xcodes fc0 fc1 fc2 fc3 b0 b1 0 naglad_codes code={code} boost={boost} level={vdd
 * bias chain of the filter
 xref vdd 0 idac ifix ilvl ref_loop ref_loop naglad_ref
 xdac vdd 0 vddd fc0 fc1 fc2 fc3 b0 b1 idac vpu vpk naglad_dac
-xbias vdd 0 vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset vrc vfc vcl naglad_bias
+xbias vdd 0 vpu vpk ifix ilvl vnu vnr vpf vnf r0 vcr vcg vset vrc vfc vcl vcz naglad_bias
 xpor vpf vpu vpk vdd 0 naglad_por
 
 * One E cell and the tap, each with its log-node bases on r0, where every log

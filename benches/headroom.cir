@@ -22,6 +22,8 @@ xhnu hnu xdut.xcore.vnu 0 naglad_nsrc
 vhnu hnu 0 1.5
 xhnf hnf xdut.xcore.vnf 0 naglad_nsrc
 vhnf hnf 0 1.5
+xhnr hnr xdut.xcore.vnr 0 naglad_nsrc
+vhnr hnr 0 1.5
 
 .control
 op

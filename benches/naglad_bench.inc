@@ -10,7 +10,9 @@ vddd vddd 0 dc {vddd} pwl(0 {vdd_start*vddd/vdd} {ramp_time} {vddd})
 xcodes fc0 fc1 fc2 fc3 b0 b1 0 naglad_codes code={code} boost={boost} level={vddd}
 
 * source, filter and load
-xsrc src iin 0 naglad_norton
+xsrc src feed 0 naglad_norton
+* senses the current that enters iin, after the coupling capacitor
+vin feed iin 0
 xdut iin iout fc0 fc1 fc2 fc3 b0 b1 vddd vdd 0 naglad_top
 vmeas load iout 0
 xload vdd load naglad_load

@@ -7,25 +7,76 @@ xr s vss vss rppd w=0.5u l=20u
 xm d vn s vss sg13_hv_nmos w=1u l=2u as=0.55p ad=0.55p ps=3.1u pd=3.1u
 .ends naglad_bias_sink
 
+* code lines
+* Each line's diode is eight units at Io, against the one unit of a fixed
+* line, because the units' gate-drain capacitance carries the signal of the
+* nodes they feed onto the line. Against one unit, the lines moved every
+* unit's current in a doublet near 300 kHz, and the group-delay variation
+* from 1 kHz read 10.9 % at tt, code 8 (design notes).
+.subckt naglad_bias_code vpu vnu vnr vbe vdd vss
+* source line, the DAC's Io into eight units
+xd1 mp vpu vdd naglad_psrc
+xd2 mp vpu vdd naglad_psrc
+xd3 mp vpu vdd naglad_psrc
+xd4 mp vpu vdd naglad_psrc
+xd5 mp vpu vdd naglad_psrc
+xd6 mp vpu vdd naglad_psrc
+xd7 mp vpu vdd naglad_psrc
+xd8 mp vpu vdd naglad_psrc
+* eight times the fixed pair's xkp
+xkp vpu vbe mp vdd sg13_hv_pmos w=160u l=0.5u ng=8 as=40p ad=38p ps=208u pd=198u
+* 40 pF
+xcp vpu vdd cap_cmim w=163u l=163u
+
+* sink line, eight units into eight sinks
+xs1 mn vpu vdd naglad_psrc
+xs2 mn vpu vdd naglad_psrc
+xs3 mn vpu vdd naglad_psrc
+xs4 mn vpu vdd naglad_psrc
+xs5 mn vpu vdd naglad_psrc
+xs6 mn vpu vdd naglad_psrc
+xs7 mn vpu vdd naglad_psrc
+xs8 mn vpu vdd naglad_psrc
+xkn vnu vbe mn vdd sg13_hv_pmos w=160u l=0.5u ng=8 as=40p ad=38p ps=208u pd=198u
+xn1 vnu vnu vss naglad_nsrc
+xn2 vnu vnu vss naglad_nsrc
+xn3 vnu vnu vss naglad_nsrc
+xn4 vnu vnu vss naglad_nsrc
+xn5 vnu vnu vss naglad_nsrc
+xn6 vnu vnu vss naglad_nsrc
+xn7 vnu vnu vss naglad_nsrc
+xn8 vnu vnu vss naglad_nsrc
+xcn vnu vss cap_cmim w=163u l=163u
+
+* return line, one unit's image
+* The compressor's shift and load returns take their own line. On vnu they
+* came up with the sinks ahead of r0's follower in the operating-point
+* search, r0 fell under the x nodes, and the search failed at fast, code 8
+* and at slow, code 15 (design notes). The returns sink from r0 and vcz, so
+* the line's own signal reaches no log node.
+xsr mr vpu vdd naglad_psrc
+xkr vnr vbe mr vdd sg13_hv_pmos w=20u l=0.5u as=11p ad=11p ps=42u pd=42u
+xdr vnr vnr vss naglad_nsrc
+* 10 pF
+xcr vnr vss cap_cmim w=82u l=82u
+.ends naglad_bias_code
+
 * cascoded PMOS diode and its NMOS image
 * The gate line is the diode node itself and is filtered there, in the
 * current domain. A series resistor between a diode and its line collapses
 * the line under gmin stepping, so none is used.
-.subckt naglad_bias_pair vp vn vbe vdd vss params: cw=82u
+.subckt naglad_bias_pair vp vn vbe vdd vss
 xdp mp vp vdd naglad_psrc
 * 20u holds a 1.27 V gate-source drop at 41 uA, so the diode drain sits near 2 V like the loads
 xkp vp vbe mp vdd sg13_hv_pmos w=20u l=0.5u as=11p ad=11p ps=42u pd=42u
-* cw=82u is 10 pF against about 5 kohm at the diode node, near 3 MHz. The
-* code lines take cw=163u (40 pF): the 16u units' gate-drain capacitance
-* carried signal from the nodes they feed into the lines, which raised group
-* delay at tt, code 8 from 6.7 % to 10.0 % with 10 pF (design notes).
-xcp vp vdd cap_cmim w={cw} l={cw}
+* 10 pF against about 5 kohm at the diode node, near 3 MHz
+xcp vp vdd cap_cmim w=82u l=82u
 
 * one mirror from the PMOS diode, so vn follows vp without a replica chain
 xsp mn vp vdd naglad_psrc
 xkn vn vbe mn vdd sg13_hv_pmos w=20u l=0.5u as=11p ad=11p ps=42u pd=42u
 xdn vn vn vss naglad_nsrc
-xcn vn vss cap_cmim w={cw} l={cw}
+xcn vn vss cap_cmim w=82u l=82u
 .ends naglad_bias_pair
 
 * quiet level above r0
@@ -43,10 +94,10 @@ xr out r0 vss rppd w=0.5u l=18.6u
 xc out r0 cap_cmim w=115u l=115u
 .ends naglad_bias_level
 
-.subckt naglad_bias vdd vss vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset vrc vfc vcl
+.subckt naglad_bias vdd vss vpu vpk ifix ilvl vnu vnr vpf vnf r0 vcr vcg vset vrc vfc vcl vcz
 
 * code lines, vpu straight from the DAC output
-xu vpu vnu vbe vdd vss naglad_bias_pair cw=163u
+xu vpu vnu vnr vbe vdd vss naglad_bias_code
 
 * boost line
 * eight units share I_k, so each carries I_k/8
@@ -182,6 +233,15 @@ xfcl vdd gr0 vcl vss sg13_hv_nmos w=105u l=1u ng=8 as=21p ad=21p ps=115u pd=115u
 xcl1 vcl vnf vss naglad_nsrc
 xcl2 vcl vnf vss naglad_nsrc
 
+* compressor load level, a second copy of r0
+* The input loop's low-frequency signal current returns through the
+* compressor's load replica. On r0 it moved every log node and cost about
+* 2.5 points of group-delay variation at code 15; on vcl the operating-point
+* search failed at slow, code 15, boost code 3 (design notes).
+xfcz vdd gr0 vcz vss sg13_hv_nmos w=105u l=1u ng=8 as=21p ad=21p ps=115u pd=115u
+xcz1 vcz vnf vss naglad_nsrc
+xcz2 vcz vnf vss naglad_nsrc
+
 * follower cascode gate line, r0 + VBE + VGS, the followers' own stack
 * Every follower and injection HBT has its base one VBE above its emitter,
 * which sits near r0, so its collector must follow r0 + VBE. An npn pair at
@@ -220,4 +280,6 @@ cw4 vnf vss 20f
 cw5 vpk vdd 20f
 cw6 r0 vss 50f
 cw7 vcr vss 50f
+cw8 vnr vss 20f
+cw9 vcz vss 10f
 .ends naglad_bias

@@ -8,20 +8,27 @@ xr s vss vss rppd w=0.5u l=20u
 xm d vn s vss sg13_hv_nmos w=1u l=2u as=0.55p ad=0.55p ps=3.1u pd=3.1u
 .ends naglad_dac_sink
 
+* cutoff sink, eight unit sinks wide (15.7 uA)
+* Eight fingers of the unit's width: one 8u finger ran 7 % under eight units.
+.subckt naglad_dac_csink d vn vss
+xr s vss vss rppd w=4u l=20u
+xm d vn s vss sg13_hv_nmos w=8u l=2u ng=8 as=1.82p ad=1.52p ps=13.6u pd=11.0u
+.ends naglad_dac_csink
+
 * steering pair under two cascodes
 .subckt naglad_dac_switch out dump sel ref vcas c vss
 * The dump side is held at vddd/2 instead of a complement, so no inverter is needed.
 * In weak inversion 0.6 V of gate difference steers the whole current.
-xon d1 sel c vss sg13_lv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
-xoff d2 ref c vss sg13_lv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
+xon d1 sel c vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.6p ad=3.0p ps=21.6u pd=19.0u
+xoff d2 ref c vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.6p ad=3.0p ps=21.6u pd=19.0u
 * hv cascodes keep the lv drains below 1.5 V
-xc1 out vcas d1 vss sg13_hv_nmos w=1u l=0.5u as=0.55p ad=0.55p ps=3.1u pd=3.1u
-xc2 dump vcas d2 vss sg13_hv_nmos w=1u l=0.5u as=0.55p ad=0.55p ps=3.1u pd=3.1u
+xc1 out vcas d1 vss sg13_hv_nmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.6u pd=11.0u
+xc2 dump vcas d2 vss sg13_hv_nmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.6u pd=11.0u
 .ends naglad_dac_switch
 
 * one cutoff unit
 .subckt naglad_dac_cell out dump sel ref vcas vn vss
-xs c vn vss naglad_dac_sink
+xs c vn vss naglad_dac_csink
 xw out dump sel ref vcas c vss naglad_dac_switch
 .ends naglad_dac_cell
 
@@ -66,7 +73,7 @@ xw out dump sel ref vcas c vss naglad_dac_kswitch
 
 .subckt naglad_dac vdd vss vddd fc0 fc1 fc2 fc3 b0 b1 iin iu ik
 
-* iu carries Io/4, two unit sinks per LSB
+* iu carries Io, two cutoff sinks per LSB
 
 * input mirror, eight units take the reference current
 xd1 iin iin vss naglad_dac_sink

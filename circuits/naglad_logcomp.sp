@@ -1,6 +1,6 @@
 * Naglad input log compressor
 
-.subckt naglad_logcomp iin in_sense in_drive ve_sense ve_drive x1 r0 vfc vset vpu vnu vpf vnf vdd vss
+.subckt naglad_logcomp iin in_sense in_drive ve_sense ve_drive x1 r0 vcz vfc vset vpu vnu vnr vpf vnf vdd vss
 
 * input bias I_in0
 xbias1 iin vpf vdd naglad_psrc
@@ -54,22 +54,22 @@ xshift15 u vpu vdd naglad_psrc
 xshift16 u vpu vdd naglad_psrc
 
 * return the shift current from r0
-xreturn1 r0 vnu vss naglad_nsrc
-xreturn2 r0 vnu vss naglad_nsrc
-xreturn3 r0 vnu vss naglad_nsrc
-xreturn4 r0 vnu vss naglad_nsrc
-xreturn5 r0 vnu vss naglad_nsrc
-xreturn6 r0 vnu vss naglad_nsrc
-xreturn7 r0 vnu vss naglad_nsrc
-xreturn8 r0 vnu vss naglad_nsrc
-xreturn9 r0 vnu vss naglad_nsrc
-xreturn10 r0 vnu vss naglad_nsrc
-xreturn11 r0 vnu vss naglad_nsrc
-xreturn12 r0 vnu vss naglad_nsrc
-xreturn13 r0 vnu vss naglad_nsrc
-xreturn14 r0 vnu vss naglad_nsrc
-xreturn15 r0 vnu vss naglad_nsrc
-xreturn16 r0 vnu vss naglad_nsrc
+xreturn1 r0 vnr vss naglad_nsrc
+xreturn2 r0 vnr vss naglad_nsrc
+xreturn3 r0 vnr vss naglad_nsrc
+xreturn4 r0 vnr vss naglad_nsrc
+xreturn5 r0 vnr vss naglad_nsrc
+xreturn6 r0 vnr vss naglad_nsrc
+xreturn7 r0 vnr vss naglad_nsrc
+xreturn8 r0 vnr vss naglad_nsrc
+xreturn9 r0 vnr vss naglad_nsrc
+xreturn10 r0 vnr vss naglad_nsrc
+xreturn11 r0 vnr vss naglad_nsrc
+xreturn12 r0 vnr vss naglad_nsrc
+xreturn13 r0 vnr vss naglad_nsrc
+xreturn14 r0 vnr vss naglad_nsrc
+xreturn15 r0 vnr vss naglad_nsrc
+xreturn16 r0 vnr vss naglad_nsrc
 
 * reference device at I_in0
 xqr1 k u ve vss npn13G2 Nx=8
@@ -131,14 +131,15 @@ xrc b a vss rppd w=1u l=2u
 * resistive load of b
 * xrz sets the loop's high-frequency gain, so the input transfer has no zero of its own.
 * It returns to a private replica of u at the same density, so almost no DC flows in
-* it at any code and no signal reaches the translinear loop. Below a few MHz xry and
-* the replica add about 2.8 kohm at code 8, which raises the loop gain for the input resistance.
-* xcz holds z above that.
+* it at any code. Below a few MHz xry, the replica and its level's follower add a few
+* kilohms, which raises the loop gain for the input resistance. xcz holds z above that.
+* The replica stands on vcz, a copy of r0, because the loop's signal current through
+* it moved r0, the level of every log node.
 xrz b z vss rppd w=2u l=1u
 xry z y vss rppd w=0.5u l=4u
-xqz y y r0 vss npn13G2 Nx=2
+xqz y y vcz vss npn13G2 Nx=2
 xzbias y vpu vdd naglad_psrc
-xzreturn r0 vnu vss naglad_nsrc
+xzreturn vcz vnr vss naglad_nsrc
 xcz z vss cap_cmim w=100u l=100u
 
 * damp the input node near crossover

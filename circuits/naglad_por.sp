@@ -116,7 +116,7 @@ xiu gu hu vss vss sg13_hv_nmos w=4u l=1u as=2.2p ad=2.2p ps=9.1u pd=9.1u
 xpu gu hu vdd vdd sg13_hv_pmos w=4u l=1u as=2.2p ad=2.2p ps=9.1u pd=9.1u
 
 * line switches
-* 140u holds a line against a 400 uA diode load within 40 mV of vdd
+* 140u holds a line near vdd against its diode's load; vpu's is the DAC's Io
 xsf vpf gf vdd vdd sg13_hv_pmos w=140u l=0.5u as=77p ad=77p ps=281.1u pd=281.1u
 xsu vpu gu vdd vdd sg13_hv_pmos w=140u l=0.5u as=77p ad=77p ps=281.1u pd=281.1u
 xsk vpk gu vdd vdd sg13_hv_pmos w=140u l=0.5u as=77p ad=77p ps=281.1u pd=281.1u

@@ -20,11 +20,11 @@
 * reference, cutoff DAC and bias lines
 xref vdd vss idac ifix ilvl ref_sense ref_drive naglad_ref
 xdac vdd vss vddd fc0 fc1 fc2 fc3 b0 b1 idac vpu vpk naglad_dac
-xbias vdd vss vpu vpk ifix ilvl vnu vpf vnf r0 vcr vcg vset vrc vfc vcl naglad_bias
+xbias vdd vss vpu vpk ifix ilvl vnu vnr vpf vnf r0 vcr vcg vset vrc vfc vcl vcz naglad_bias
 xpor vpf vpu vpk vdd vss naglad_por
 
 * signal path
-xlc iin in_sense in_drive ve_sense ve_drive x1 r0 vfc vset vpu vnu vpf vnf vdd vss naglad_logcomp
+xlc iin in_sense in_drive ve_sense ve_drive x1 r0 vcz vfc vset vpu vnu vnr vpf vnf vdd vss naglad_logcomp
 xlad x1 x7 u6 r0 vrc vfc vcl vpu vnu vpk vpf vnf isum vdd vss naglad_ladder
 xout x7 u6 isum iout r0 vcr vfc vcg vpu vnu vpf vnf vdd vss ep_sense ep_drive naglad_out
 

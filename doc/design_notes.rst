@@ -452,19 +452,78 @@ and no sink side, 14 of 54 failed (every -40 °C case at tt and ff, and two at
 ss, 3.6 V). Only the first cause was confirmed by a direct replacement (the
 ideal resistor); the second by the sink side and the clamp line curing it.
 
-Source-unit width coupled the signal into the code lines
---------------------------------------------------------
+Signal on the code lines and on r0 raised the delay from DC
+----------------------------------------------------------
 
-Failure: with the 16 µm units, gd_variation at tt, code 8 rose from 6.7 %
-to 10.0 % and fc fell from 89.7 MHz to 86.4 MHz (``signoff sim`` ac runs),
-with the extra delay below 0.1 fc. Cause: each unit's gate-drain capacitance
-grew four times, and the signal on the nodes the units feed (the up-shift
-nodes, the loop nodes, x nodes through the sinks) reached the shared gate
-lines, whose 10 pF and unit-diode impedance put a pole near a few
-megahertz; the lines then moved every unit's current, a low-frequency
-doublet. A 200 pF ideal capacitor on vpu gave 7.0 %. Fix: the code lines'
-bias pair carries 40 pF on vpu and on vnu (10 pF before): 5.8 % at tt,
-code 8 with both, 7.1 % with vpu alone. The fixed lines keep 10 pF.
+Failure: read from 1 kHz, the group-delay variation up to cutoff was 10.9 %
+at tt, code 8 (``signoff sim`` ac, delay of the output current over the
+current that enters iin), against 8 %. The delay rose from 6.93 ns at 1 kHz
+to 7.11 ns at 200 kHz and fell to 6.69 ns by 1 MHz, a doublet worth about
+0.01 dB of gain. The ac bench swept from 1 MHz and took its reference there,
+so it missed the doublet after 40 pF on the code lines had moved it below
+1 MHz.
+
+Cause: the units' gate-drain capacitance (2.8 fF for a psrc, 0.8 fF for an
+nsrc) carries the signal of the nodes they feed onto the shared code lines,
+and each line was held by a diode of one unit (Io/8). Below the line's pole
+the lines moved every unit's current. The delay this adds at low frequency
+is set by the diode's current against the coupled charge; the line
+capacitor only sets where the doublet sits. Ideal 10 µF on vpu and vnu gave
+6.4 % at tt, code 8, on vpu alone 8.3 %, on vnu alone 11.3 %.
+
+Fix: the DAC's cutoff cells carry eight unit sinks each (one 8 µm device in
+eight fingers of the unit's width; a single 8 µm finger ran 7 % low), so the
+DAC delivers Io into a diode of eight units on vpu, and eight units on vpu
+feed a diode of eight sinks on vnu. This gave 6.65 % at tt, code 8. The
+operating-point search then failed at several corners. In gshunt-held runs
+at 1e-6 S to 2e-7 S the old one-unit vpu sat at 1.4 V to 1.7 V, so every
+source ran fully on and r0 sat at 1.3 V to 1.5 V, lifted by the compressor's
+shift diodes. With the stiff lines vpu sat at 2.0 V to 2.5 V, the sinks on
+vnu were already on while gr0 was still low, and r0 fell to 0.8 V to 0.9 V,
+under the x nodes.
+Attempts, each a ``signoff sim`` ac sweep over the three corners, codes 0,
+8 and 15, and both supply and temperature ends:
+
+1. The DAC at Io/8 into a one-unit line, copied into vnu and then into vpu:
+   no operating point at tt, code 8.
+2. The DAC at Io with every sink on vnu: none at fast, code 8 and slow,
+   code 15.
+3. The compressor's shift returns on vnr, their own one-unit image of vpu:
+   none at ss, 3.6 V, -40 °C. r0's follower sinks on vnr as well converged
+   everywhere, but r0 was four times weaker at code 0, where tt read
+   10.8 %. That change was dropped.
+
+A second cause showed at code 15. With the code lines held by ideal
+capacitors tt, code 15 still read 7.75 %, and an ideal copy of r0 under the
+compressor's load replica (xqz) gave 5.5 %. The input loop's low-frequency
+signal current through xrz, xry and the replica entered r0, the level of
+every log node. On vcl the replica converged at every ac point but not at
+slow, code 15, boost code 3 (boost bench). It now stands on vcz, its own
+copy of r0 from a follower on gr0. With it every run of the ac, boost, thd,
+noise, step, power, vce, loops and cell_loops benches at the three corners
+converged, and so did the headroom bench at both ends.
+
+Runs of the final circuit (``signoff sim``, nominal, schematic):
+gd_variation 2.61, 4.49 and 5.69 % at tt, codes 0, 8 and 15, 3.09, 3.73
+and 4.65 % at slow, 3.02, 5.49 and 7.71 % at fast. gd_variation_ranges
+holds at 33 of its 36 points. At code 15, 3.0 V and 125 °C it reads 9.28 %
+at tt, 8.87 % at slow and 9.76 % at fast. In diagnostic runs of the
+previous step (replica on vcl) ideal capacitors on the code lines or on the
+fixed lines moved those figures by 0.3 point or less, so the high-frequency
+shape there is a separate cause. At those three points the steps above read
+9.84, 9.01 and 11.80 % with the eight-unit lines, 9.18, 8.59 and 11.25 %
+with r0's sinks on vnr, and 8.85, 8.58 and 9.76 % with the replica on vcl. The fixed lines still carry a smaller
+doublet (an ideal 1 µF on vpf and vnf lowered the delay below 300 kHz by
+67 ps at fast, 3.0 V, 125 °C, code 15), and gr0 and vrc a droop of about
+1.4 % between 10 kHz and 100 kHz at code 15 and 125 °C.
+
+The change costs two budgets while their rows hold. Power is 43.1 mW at tt,
+code 8, boost code 3 (40.3 mW before) against the 42 mW budget and the
+50 mW row, mostly from the DAC, whose dump side draws Io(15) at every code.
+Step overshoot at tt is 2.77 % against the 1.5 % budget and the 5 % row.
+With the replica back on r0 it read 1.07 %, and on an ideal ground 2.81 %,
+so r0's signal had been cancelling part of the compressor's doublet. THD,
+dynamic range, boost, vce_max and every loop margin held or improved.
 
 E-cell loop speed at fast, code 15
 ----------------------------------
@@ -531,8 +590,11 @@ What the table shows short, and why it stands:
   steering switches at both ends sit at their VDSsat. Their effect on the
   boost current at slow, 125 °C was not measured (boost_max runs at slow,
   -40 °C, where it reads 6.89 dB at code 0).
-- The bias pair's cascodes (xkn at slow, 125 °C; xkp at fast, -40 °C) are in
-  triode; they only hold the pair's diode node.
+- The diode cascodes of the return line (xu.xkr at slow, 125 °C) and of the
+  fixed pair (xf.xkp at fast, -40 °C) are in triode; they only hold a diode
+  node.
+- The power-on's decision device (xnr) and its weak pull-up (xph) are
+  switches, in triode by design.
 - The reference's output cell to ilvl (xo3) has its cascode in triode at
   slow, 125 °C (0.07 V against 0.59 V), so ilvl and the clamp level vcr
   built on it sit lower there; vrc now comes from gr0, not from ilvl.

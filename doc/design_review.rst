@@ -514,3 +514,68 @@ with their samples only by the whole sign-off.
        wide emitter resistors: 12 samples at each corner and temperature
        release at 2.517 V to 2.701 V (clean-clone run of 23188e1).
      - por_release
+   * - R43
+     - Read from 1 kHz, group delay varied 10.9 % at tt, code 8: a
+       doublet from signal on the one-unit code lines.
+     - serious
+     - Eight-unit code-line diodes, the DAC at Io, the load replica off r0.
+     - gd_variation, gd_variation_ranges
+
+Review of the code-line change
+------------------------------
+
+One fresh reviewer read the change against the specification and the
+architecture, with two single-thread runs of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R44
+     - gd_variation_ranges reads 8.6 % to 9.8 % at code 15, 3.0 V,
+       125 °C and was not on the pending list.
+     - blocking
+     - Listed as pending with its figures. The cause there is the
+       high-frequency shape, not a bias line.
+     - gd_variation_ranges (pending)
+   * - R45
+     - Power at tt, code 8, boost code 3 rose by 2.5 mW to 42.8 mW, over
+       the 42 mW budget; the DAC's dump side draws Io(15) at every code.
+     - minor
+     - None; the 50 mW row holds (43.1 mW with vcz). Recorded in the
+       design notes.
+     - power
+   * - R46
+     - The new row adds 36 ac runs (about 20 CPU-minutes), six of them
+       the nominal points that gd_variation already runs.
+     - minor
+     - None; the row stays whole so that one line reads the ranges. The
+       CPU item in pending counts it.
+     - CI time (pending)
+   * - R47
+     - Dividing by the input current also drops the source's 0.3 pF
+       against the input impedance: at fast, 125 °C, 3.0 V, code 15, fc
+       moves 1.3 % and the delay variation 0.3 point.
+     - minor
+     - Cutoff and gain are read over the source current as before; only
+       the delay is read over the input current.
+     - ac bench (fc_low, fc_high, gain, gd_variation)
+   * - R48
+     - With the compressor's load replica on vcl, vcl carries 16.4 Ω times
+       the input current, and its follower shares gr0 with r0's.
+     - minor
+     - The replica stands on vcz, its own follower. vcz still shares gr0.
+     - gd_variation at code 15
+   * - R49
+     - The fixed lines keep a one-unit diode and their doublet: an ideal
+       1 µF on vpf and vnf moves the low-frequency delay by 67 ps at fast,
+       125 °C, 3.0 V, code 15.
+     - minor
+     - None yet; it becomes visible once the high-frequency cause is
+       fixed.
+     - gd_variation_ranges (pending)

@@ -31,7 +31,7 @@ VBC_MAX_V = 0.5
 VBE_ON_V = 0.55
 SOURCE_ERROR_PCT = 2.0
 OFF_A = 1e-8
-PROBES = {"vpu": "xhpu", "vpf": "xhpf", "vpk": "xhpk", "vnu": "xhnu", "vnf": "xhnf"}
+PROBES = {"vpu": "xhpu", "vpf": "xhpf", "vpk": "xhpk", "vnu": "xhnu", "vnf": "xhnf", "vnr": "xhnr"}
 # devices meant to work in triode, by instance path ending
 TRIODE = {
     "xhold.xr": "the hold's resistor, a long NMOS with its gate on vdd",

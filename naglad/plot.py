@@ -20,9 +20,10 @@ def main(argv):
     print(f"reading {argv[1]}")
     data = read_raw(argv[1])
     frequency = np.real(data["frequency"])
-    response = next((value for key, value in data.items() if key in ("h", "v(h)", "i(h)")), None)
-    if response is None:
-        sys.exit(f"no vector h in {argv[1]}")
+    vectors = {key.lower().removeprefix("v(").removeprefix("i(").rstrip(")"): value for key, value in data.items()}
+    if "h" not in vectors or "hin" not in vectors:
+        sys.exit(f"vectors h and hin are needed in {argv[1]}")
+    response, filter_only = vectors["h"], vectors["hin"]
     fc = cutoff(frequency, response, reference_hz=1e6)
 
     # draw magnitude and delay on one frequency axis
@@ -32,7 +33,7 @@ def main(argv):
     top.set_ylabel("gain (dB)")
     top.set_ylim(-40, 5)
     top.grid(True, which="both", alpha=0.3)
-    bottom.semilogx(frequency / 1e6, group_delay(frequency, response) * 1e9)
+    bottom.semilogx(frequency / 1e6, group_delay(frequency, filter_only) * 1e9)
     bottom.axvline(fc / 1e6, color="grey", linestyle=":")
     bottom.set_ylabel("group delay (ns)")
     bottom.set_xlabel("frequency (MHz)")

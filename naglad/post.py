@@ -58,9 +58,9 @@ def _raw(name):
     return read_raw(path)
 
 
-def _response(name):
+def _response(name, vector="h"):
     data = read_raw(_path(name))
-    return np.real(_vector(data, "frequency")), _vector(data, "h")
+    return np.real(_vector(data, "frequency")), _vector(data, vector)
 
 
 def _gain_db(frequency, response, at_hz):
@@ -123,7 +123,10 @@ def ac():
     fc = cutoff(frequency, response, reference_hz=1e6)
     _print("fc_mhz", fc / 1e6)
     _print("gain_db", _gain_db(frequency, response, 1e6))
-    _print("gd_var_pct", delay_variation_pct(frequency, response, fc))
+
+    # delay from the current that enters iin, so the coupling capacitor stays out
+    delay_frequency, filter_only = _response("ac.raw", "hin")
+    _print("gd_var_pct", delay_variation_pct(delay_frequency, filter_only, fc))
 
 
 def boost():

@@ -132,19 +132,30 @@ def test_check_run_needs_a_log(tmp_path, monkeypatch):
 
 
 def test_ac_script(run_dir, capsys):
-    frequency = np.logspace(6, 9, 601)
+    frequency = np.logspace(3, 9, 1201)
     response = 0.5 * seventh_order(80e6, frequency)
-    write_raw(run_dir / "ac.raw", {"frequency": frequency, "h": response})
+    # the source's coupling highpass (20 kohm, 100 nF) is in h, not in hin
+    coupling = 2e-3j * 2 * np.pi * frequency / (1 + 2e-3j * 2 * np.pi * frequency)
+    write_raw(run_dir / "ac.raw", {"frequency": frequency, "h": response * coupling, "hin": response})
     post.ac()
     found = figures(capsys)
     assert found["fc_mhz"] == pytest.approx(80, rel=0.003)
     assert found["gain_db"] == pytest.approx(-6.02, abs=0.01)
     assert found["gd_var_pct"] == pytest.approx(delay_variation_pct(frequency, response, 80e6), rel=1e-3)
+    assert found["gd_var_pct"] < 1
+
+
+def test_ac_script_needs_the_input_current_transfer(run_dir):
+    frequency = np.logspace(3, 9, 1201)
+    write_raw(run_dir / "ac.raw", {"frequency": frequency, "h": seventh_order(80e6, frequency)})
+    with pytest.raises(MeasureError):
+        post.ac()
 
 
 def test_ac_script_fails_on_truncated_raw(run_dir):
     frequency = np.logspace(6, 9, 601)
-    write_raw(run_dir / "ac.raw", {"frequency": frequency, "h": seventh_order(80e6, frequency)})
+    write_raw(run_dir / "ac.raw", {"frequency": frequency, "h": seventh_order(80e6, frequency),
+                                   "hin": seventh_order(80e6, frequency)})
     data = (run_dir / "ac.raw").read_bytes()
     (run_dir / "ac.raw").write_bytes(data[:-1000])
     with pytest.raises(Exception):

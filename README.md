@@ -19,54 +19,64 @@ feedforward tap that leaves the group delay flat.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), from the
-clean-clone CI run of commit 23188e1 (`.ci/run` with an empty HOME; it took
-50.3 minutes on 8 cores and 359 CPU-minutes, and `signoff run
-signoff/naglad.toml` ended SIGNOFF OPEN: every failing item is in
-`signoff/pending`), unless a cell names another run. Nominal means the corner
-without mismatch samples; tt is 27 °C and 3.3 V, slow is ss and wcs at −40 °C
-and 3.0 V, fast is ff and bcs at 125 °C and 3.6 V (vce_max runs every corner
-at 3.6 V). Cells marked † come from `signoff sim` runs of the same circuit
-without samples, because CI runs the cutoff rows at −40 °C and 125 °C only
-with their samples. `signoff/pending` lists every open row with its reason.
+Every figure is from the schematic (no layout is drawn yet), from `signoff
+sim` runs of the current circuit without mismatch samples, unless a cell
+names another run. Nominal means the corner without mismatch samples; tt is
+27 °C and 3.3 V, slow is ss and wcs at −40 °C and 3.0 V, fast is ff and bcs
+at 125 °C and 3.6 V (vce_max runs every corner at 3.6 V). Cutoff and gain
+are those of the output current at iout over the source current. The group
+delay is that of the output current over the current that enters iin, read
+from 1 kHz. `signoff/pending` lists every open row with its reason.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| cutoff, code 0 (fc_low) | ≤ 30 MHz | 22.6 MHz (22.7 at −40 °C†, 22.4 at 125 °C†) | 18.7 MHz (18.4 at 125 °C†) | 27.8 MHz (28.3 at −40 °C†) |
-| cutoff, code 8 | | 84.8 MHz | 73.1 MHz | 102.4 MHz |
-| cutoff, code 15 (fc_high) | ≥ 100 MHz | 136.2 MHz (136.1 at −40 °C†, 134.4 at 125 °C†) | 116.4 MHz (114.3 at 125 °C†) | 164.4 MHz (167.5 at −40 °C†) |
-| gain at 1 MHz, code 8 | ±1 dB | −0.08 dB | −0.19 dB | +0.09 dB |
-| gain at 1 MHz, codes 0 / 15 | | −0.87 / +0.15 dB | −0.91 / −0.07 dB | −0.83 / +0.65 dB |
-| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 4.42 / 5.00 / 5.84 % | 4.94 / 4.73 / 4.85 % | 4.53 / 6.07 / 7.64 % |
-| step_tt overshoot, code 8 | ≤ 5 % | 1.16 % | | |
-| thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.196 % | 0.162 % | 0.298 % |
-| thd_stretch (stretch row) | ≤ 0.5 % | 0.196 % | 0.162 % | 0.298 % |
-| dynamic_range, code 8 | ≥ 45 dB | 48.4 dB | 47.3 dB | 49.4 dB |
-| dynamic_range_stretch (stretch row) | ≥ 50 dB | **48.4 dB** | **47.3 dB** | **49.4 dB** |
-| boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.86 / 6.10 / 5.81 dB | 6.89 / 6.42 / 6.09 dB | 7.03 / 6.06 / 5.78 dB |
-| vce_max at 3.6 V | ≤ 1.5 V | 1.327 V | 1.455 V | 1.429 V |
-| power, code 8, boost 3 | ≤ 50 mW | 40.3 mW | | |
+| cutoff, code 0 (fc_low) | ≤ 30 MHz | 21.2 MHz | 17.5 MHz | 26.2 MHz |
+| cutoff, code 8 | | 84.7 MHz | 72.9 MHz | 102.3 MHz |
+| cutoff, code 15 (fc_high) | ≥ 100 MHz | 137.4 MHz | 117.5 MHz | 165.6 MHz |
+| gain at 1 MHz, code 8 | ±1 dB | −0.07 dB | −0.18 dB | +0.10 dB |
+| gain at 1 MHz, codes 0 / 15 | | −0.85 / +0.16 dB | −0.89 / −0.06 dB | −0.80 / +0.66 dB |
+| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 2.61 / 4.49 / 5.69 % | 3.09 / 3.73 / 4.65 % | 3.02 / 5.49 / 7.71 % |
+| gd_variation_ranges, worst of codes 0 / 8 / 15 at 3.0 and 3.6 V, −40 and 125 °C (own row) | ≤ 8 % | **9.28 %** | **8.87 %** | **9.76 %** |
+| step_tt overshoot, code 8 | ≤ 5 % | 2.77 % | | |
+| thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.186 % | 0.156 % | 0.280 % |
+| thd_stretch (stretch row) | ≤ 0.5 % | 0.186 % | 0.156 % | 0.280 % |
+| dynamic_range, code 8 | ≥ 45 dB | 48.8 dB | 47.7 dB | 49.8 dB |
+| dynamic_range_stretch (stretch row) | ≥ 50 dB | **48.8 dB** | **47.7 dB** | **49.8 dB** |
+| boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.42 / 6.12 / 5.90 dB | 6.41 / 6.43 / 6.17 dB | 6.58 / 6.07 / 5.84 dB |
+| vce_max at 3.6 V | ≤ 1.5 V | 1.328 V | 1.453 V | 1.429 V |
+| power, code 8, boost 3 | ≤ 50 mW | 43.1 mW | | |
 | ref_loop_pm | ≥ 45° | 85.1° | 84.8° | 90.3° |
 | in_loop_pm | ≥ 45° | 50.8° | 51.1° | 51.0° |
 | ep_loop_pm | ≥ 45° | 71.0° | 72.1° | 70.4° |
 | in_ve_loop_pm (own row) | ≥ 45° | 61.1° | 60.5° | 61.4° |
-| ecell_loop_pm, codes 0 / 8 / 15 (own row) | ≥ 45° | 73.7 / 56.3 / 46.8° | 74.1 / 57.2 / 48.2° | 79.5 / 57.2 / 45.8° |
+| ecell_loop_pm, codes 0 / 8 / 15 (own row) | ≥ 45° | 73.8 / 56.3 / 46.9° | 74.1 / 57.3 / 48.3° | 79.5 / 57.3 / 45.9° |
 | tap_loop_pm, code 8, boost 3 (own row) | ≥ 45° | 70.0° | 70.9° | 70.1° |
-| por_release, 12 samples, −40 °C and 125 °C (own row) | ≤ 2.8 V | 2.684 V | 2.701 V | 2.678 V |
+| por_release, 12 samples, −40 °C and 125 °C (own row; clean-clone run of 23188e1) | ≤ 2.8 V | 2.684 V | 2.701 V | 2.678 V |
 | startup, 100 µs ramp | 0.9 to 1.1 | **no figure** | **no figure** | **no figure** |
 | startup_slow, −40 °C and 125 °C (own row) | ≤ 2 % | | **no figure** | **no figure** |
+
+Over the supply and temperature ends the cutoff at code 0 stays within
+20.99 to 21.43 MHz at tt, 17.30 to 17.51 MHz at slow and 25.87 to 26.63 MHz
+at fast, and the one at code 15 within 134.9 to 143.3 MHz, 111.7 to
+117.5 MHz and 165.6 to 177.7 MHz. gd_variation_ranges holds at 33 of its
+36 points and misses at code 15, 3.0 V and 125 °C at every corner, where
+the ladder's high-frequency shape sets the delay (design notes). The
+figures are of the output current at iout: the pole of the load's own
+resistance and capacitance comes on top of them.
 
 vce_max meets its row but not the 100 mV margin the design aims for at slow
 (the compressor's xqa1 on the square wave's edge) and fast (an E-cell
 reference on that edge); see the design notes. por_release spans
-2.517 V to 2.701 V over its 72 samples. The startup bench ran out of its
+2.517 V to 2.701 V over its 72 samples. In the clean-clone run of 23188e1,
+before the code lines' diodes carried Io, the startup bench ran out of its
 time at every corner: a hand deck of the bench at tt passes in 25.6
 minutes, because the ladder rings for about 2.5 µs as the code lines come
 up. Every 10 ms ramp of startup_slow stopped where the power-on releases the
 lines (design notes, Power-on and the code-line release).
 
 Under mismatch (12 fixed-seed samples, at −40 °C and 125 °C for the cutoff
-rows, 8 for thd) some samples reach no operating point within their bench's
+rows, 8 for thd), in the clean-clone run of 23188e1 before the code-line
+change, some samples reach no operating point within their bench's
 time: 16 of 72 for fc_low, 16 of 72 for fc_high, 8 of 36 for gain and 4 of 24
 for thd. Of those that do, the gain spreads from −2.39 dB to +2.09 dB (9 of
 28 outside ±1 dB), the cutoff at code 0 reaches 39.5 MHz (11 of 56 above
@@ -127,7 +137,12 @@ supplies, the code pins (static, through 1 kΩ), the AC-coupled Norton source of
 unit source on the fixed line (I_in0/8) and one more reference output cell,
 and every bench script fails when the run log shows ngspice's transient
 operating point or either probe is outside its live range. No bench sets a
-nodeset or an initial condition. The noise bench senses the output current
+nodeset or an initial condition. A 0 V source after the coupling capacitor
+senses the current that enters iin. The ac bench sweeps from 1 kHz to
+1 GHz at 200 points a decade; it reads cutoff and gain from the output
+current over the source current, and the group delay from the output
+current over the current that enters iin, because the coupling capacitor's
+own delay at 1 kHz is about a thousand times the filter's. The noise bench senses the output current
 and integrates its noise from 1 kHz to the output current's own −3 dB point,
 with the bench's source and load resistors noiseless. The loops bench breaks
 each loop at its pin pair on `naglad_core` with a 0 V probe and injects a
