@@ -102,8 +102,10 @@ cutoff, gain and THD:
 
 It also writes the magnitude and group-delay plot `build/ac_tt_code8.png`.
 `doc/ac_tt_code8.png` is that plot from `make demo` in a fresh clone of
-commit 5a43e47 (schematic, tt, code 8: 84.8 MHz, 5.00 % group-delay variation;
-`make demo` took 4.6 minutes there, with an empty HOME and no venv on PATH).
+commit c965d2f (schematic, tt, code 8: 84.7 MHz, 4.49 % group-delay variation
+from 1 kHz; `make demo` took 2.9 minutes there, with an empty HOME and no venv
+on PATH). The magnitude is that of the output current over the source
+current, the delay that over the current that enters iin.
 
 Run the tests (pytest, then `signoff run signoff/naglad.toml`):
 
