@@ -699,6 +699,15 @@ others (xbias.xfd1). On a slow ramp the filter is released at 2.6 V, below
 its 3.0 V range, so its loops start with less headroom than on the 100 µs
 ramp, where the supply is near 3.2 V by then.
 
+In the clean-clone run of c6078a2, after the code lines' diodes were made
+eight units and the DAC's current eight times larger, the startup bench
+passed at tt, slow and fast (ptat_ratio 1.027, 1.016 and 1.043, the output
+current at 200 µs at 0.78, 0.71 and 0.83 of its settled value) in 4.5 to
+7.4 minutes of its 8. The ringing was not examined again, so why the run
+now finishes is not known. startup_slow still stopped with "timestep too
+small": at 7.11 ms and 7.29 ms of the ramp at fast (xbias.xfd1), at 5.18 ms
+at slow, -40 °C (xlc.xqd1) and at the first time point at slow, 125 °C.
+
 Operating-point cost and direct Newton
 --------------------------------------
 
@@ -719,12 +728,12 @@ themselves (tt: 0.1962 % THD, 40.02 mW). thd, power and
 vce keep an explicit op: a tone read through the bias probe's current picked
 up its ripple (0.210 % THD).
 
-Not met: the clean-clone run of 23188e1 took 359 CPU-minutes (50.3 minutes
-on 8 cores) against 200, that of 2516655 365. In the latter, runs that gave a figure took about 220 of them (a
-converged ac run takes about 35 s with eight running at once, 19 s alone),
-runs that gave none about 145 (mismatch samples without an operating point
-running to their time-outs, and the startup benches). The samples are the
-mismatch work's; the whole run stays in ``signoff/pending``.
+Not met: the clean-clone run of c6078a2 took 279 CPU-minutes (37.2 minutes
+on 8 cores) against 200, that of 23188e1 359. Since then 17 mismatch samples
+instead of 44 run to their time-outs, the startup bench finishes, and the
+row gd_variation_ranges adds 36 ac runs (an ac run from 1 kHz takes about
+35 s alone). The samples are the mismatch work's; the whole run stays in
+``signoff/pending``.
 
 Compressor emitter loop
 -----------------------

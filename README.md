@@ -19,11 +19,14 @@ feedforward tap that leaves the group delay flat.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), from `signoff
-sim` runs of the current circuit without mismatch samples, unless a cell
-names another run. Nominal means the corner without mismatch samples; tt is
-27 °C and 3.3 V, slow is ss and wcs at −40 °C and 3.0 V, fast is ff and bcs
-at 125 °C and 3.6 V (vce_max runs every corner at 3.6 V). Cutoff and gain
+Every figure is from the schematic (no layout is drawn yet), from the
+clean-clone CI run of commit c6078a2 (`.ci/run` with an empty HOME; it took
+37.2 minutes on 8 cores and 279 CPU-minutes, and `signoff run
+signoff/naglad.toml` ended SIGNOFF OPEN: every failing item is in
+`signoff/pending`), unless the text names another run. Nominal means the
+corner without mismatch samples; tt is 27 °C and 3.3 V, slow is ss and wcs at
+−40 °C and 3.0 V, fast is ff and bcs at 125 °C and 3.6 V (vce_max runs every
+corner at 3.6 V). Cutoff and gain
 are those of the output current at iout over the source current. The group
 delay is that of the output current over the current that enters iin, read
 from 1 kHz. `signoff/pending` lists every open row with its reason.
@@ -51,11 +54,12 @@ from 1 kHz. `signoff/pending` lists every open row with its reason.
 | in_ve_loop_pm (own row) | ≥ 45° | 61.1° | 60.5° | 61.4° |
 | ecell_loop_pm, codes 0 / 8 / 15 (own row) | ≥ 45° | 73.8 / 56.3 / 46.9° | 74.1 / 57.3 / 48.3° | 79.5 / 57.3 / 45.9° |
 | tap_loop_pm, code 8, boost 3 (own row) | ≥ 45° | 70.0° | 70.9° | 70.1° |
-| por_release, 12 samples, −40 °C and 125 °C (own row; clean-clone run of 23188e1) | ≤ 2.8 V | 2.684 V | 2.701 V | 2.678 V |
-| startup, 100 µs ramp | 0.9 to 1.1 | **no figure** | **no figure** | **no figure** |
+| por_release, 12 samples, −40 °C and 125 °C (own row) | ≤ 2.8 V | 2.684 V | 2.701 V | 2.678 V |
+| startup (ptat_ratio), 100 µs ramp | 0.9 to 1.1 | 1.027 | 1.016 | 1.043 |
 | startup_slow, −40 °C and 125 °C (own row) | ≤ 2 % | | **no figure** | **no figure** |
 
-Over the supply and temperature ends the cutoff at code 0 stays within
+Over the supply and temperature ends (the runs of gd_variation_ranges) the
+cutoff at code 0 stays within
 20.99 to 21.43 MHz at tt, 17.30 to 17.51 MHz at slow and 25.87 to 26.63 MHz
 at fast, and the one at code 15 within 134.9 to 143.3 MHz, 111.7 to
 117.5 MHz and 165.6 to 177.7 MHz. gd_variation_ranges holds at 33 of its
@@ -67,24 +71,24 @@ resistance and capacitance comes on top of them.
 vce_max meets its row but not the 100 mV margin the design aims for at slow
 (the compressor's xqa1 on the square wave's edge) and fast (an E-cell
 reference on that edge); see the design notes. por_release spans
-2.517 V to 2.701 V over its 72 samples. In the clean-clone run of 23188e1,
-before the code lines' diodes carried Io, the startup bench ran out of its
-time at every corner: a hand deck of the bench at tt passes in 25.6
-minutes, because the ladder rings for about 2.5 µs as the code lines come
-up. Every 10 ms ramp of startup_slow stopped where the power-on releases the
-lines (design notes, Power-on and the code-line release).
+2.517 V to 2.701 V over its 72 samples. The startup bench passes at every
+corner, with the output current at 200 µs at 0.71 to 0.83 of its settled
+value, and takes 4.5 to 7.4 minutes of its 8. Every 10 ms ramp of
+startup_slow stopped with "timestep too small" (design notes, Power-on and
+the code-line release).
 
 Under mismatch (12 fixed-seed samples, at −40 °C and 125 °C for the cutoff
-rows, 8 for thd), in the clean-clone run of 23188e1 before the code-line
-change, some samples reach no operating point within their bench's
-time: 16 of 72 for fc_low, 16 of 72 for fc_high, 8 of 36 for gain and 4 of 24
-for thd. Of those that do, the gain spreads from −2.39 dB to +2.09 dB (9 of
-28 outside ±1 dB), the cutoff at code 0 reaches 39.5 MHz (11 of 56 above
-30 MHz) and the one at code 15 falls to 86.0 MHz (5 of 56 below 100 MHz);
-THD stays within 0.018 % to 0.455 %. The gain spread comes from HBT
-mismatch: the kit draws each npn13G2 instance's emitter area with a 10 %
-deviation whatever its Nx, so matched pairs built from two large instances
-match poorly (design notes). These are open and listed in `signoff/pending`.
+rows, 8 for thd) some samples reach no operating point within their bench's
+time: 4 of 72 for fc_low, 7 of 72 for fc_high, 3 of 36 for gain and 3 of 24
+for thd. Of those that do, the gain spreads from −2.54 dB to +2.41 dB (28 of
+33 outside ±1 dB), the cutoff at code 0 reaches 34.0 MHz (7 of 68 above
+30 MHz), the one at code 15 stays within 103.1 to 232.1 MHz, and THD within
+0.024 % to 0.335 %. The gain spread comes from HBT mismatch: the kit draws
+each npn13G2 instance's emitter area with a 10 % deviation whatever its Nx,
+so matched pairs built from two large instances match poorly (design
+notes). A second draw of 12 samples at tt, code 8 (`signoff sim --seed 2`)
+put 7 of 12 outside ±1 dB, against 6 of 9 for the circuit before this
+revision. These rows are open and listed in `signoff/pending`.
 
 ## Tools
 
