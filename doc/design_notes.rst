@@ -703,7 +703,7 @@ In the clean-clone run of c6078a2, after the code lines' diodes were made
 eight units and the DAC's current eight times larger, the startup bench
 passed at tt, slow and fast (ptat_ratio 1.027, 1.016 and 1.043, the output
 current at 200 µs at 0.78, 0.71 and 0.83 of its settled value) in 4.5 to
-7.4 minutes of its 8. The ringing was not examined again, so why the run
+7.4 minutes, so its limit is now 12 minutes instead of 8. The ringing was not examined again, so why the run
 now finishes is not known. startup_slow still stopped with "timestep too
 small": at 7.11 ms and 7.29 ms of the ramp at fast (xbias.xfd1), at 5.18 ms
 at slow, -40 °C (xlc.xqd1) and at the first time point at slow, 125 °C.

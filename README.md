@@ -73,7 +73,7 @@ vce_max meets its row but not the 100 mV margin the design aims for at slow
 reference on that edge); see the design notes. por_release spans
 2.517 V to 2.701 V over its 72 samples. The startup bench passes at every
 corner, with the output current at 200 µs at 0.71 to 0.83 of its settled
-value, and takes 4.5 to 7.4 minutes of its 8. Every 10 ms ramp of
+value, and takes 4.5 to 7.4 minutes of its 12. Every 10 ms ramp of
 startup_slow stopped with "timestep too small" (design notes, Power-on and
 the code-line release).
 
