@@ -467,7 +467,7 @@ Cause: the units' gate-drain capacitance (2.8 fF for a psrc, 0.8 fF for an
 nsrc) carries the signal of the nodes they feed onto the shared code lines,
 and each line was held by a diode of one unit (Io/8). Below the line's pole
 the lines moved every unit's current. The delay this adds at low frequency
-is set by the diode's current against the coupled charge; the line
+is set by the diode's current against the coupled charge, and the line
 capacitor only sets where the doublet sits. Ideal 10 µF on vpu and vnu gave
 6.4 % at tt, code 8, on vpu alone 8.3 %, on vnu alone 11.3 %.
 
@@ -481,6 +481,7 @@ source ran fully on and r0 sat at 1.3 V to 1.5 V, lifted by the compressor's
 shift diodes. With the stiff lines vpu sat at 2.0 V to 2.5 V, the sinks on
 vnu were already on while gr0 was still low, and r0 fell to 0.8 V to 0.9 V,
 under the x nodes.
+
 Attempts, each a ``signoff sim`` ac sweep over the three corners, codes 0,
 8 and 15, and both supply and temperature ends:
 
@@ -503,7 +504,7 @@ copy of r0 from a follower on gr0. With it every run of the ac, boost, thd,
 noise, step, power, vce, loops and cell_loops benches at the three corners
 converged, and so did the headroom bench at both ends.
 
-Runs of the final circuit (``signoff sim``, nominal, schematic):
+Runs of the final circuit (clean-clone run of c6078a2, nominal, schematic):
 gd_variation 2.61, 4.49 and 5.69 % at tt, codes 0, 8 and 15, 3.09, 3.73
 and 4.65 % at slow, 3.02, 5.49 and 7.71 % at fast. gd_variation_ranges
 holds at 33 of its 36 points. At code 15, 3.0 V and 125 °C it reads 9.28 %
@@ -512,10 +513,11 @@ previous step (replica on vcl) ideal capacitors on the code lines or on the
 fixed lines moved those figures by 0.3 point or less, so the high-frequency
 shape there is a separate cause. At those three points the steps above read
 9.84, 9.01 and 11.80 % with the eight-unit lines, 9.18, 8.59 and 11.25 %
-with r0's sinks on vnr, and 8.85, 8.58 and 9.76 % with the replica on vcl. The fixed lines still carry a smaller
-doublet (an ideal 1 µF on vpf and vnf lowered the delay below 300 kHz by
-67 ps at fast, 3.0 V, 125 °C, code 15), and gr0 and vrc a droop of about
-1.4 % between 10 kHz and 100 kHz at code 15 and 125 °C.
+with r0's sinks on vnr, and 8.85, 8.58 and 9.76 % with the replica on vcl
+(``signoff sim`` ac). The fixed lines still carry a smaller doublet (an
+ideal 1 µF on vpf and vnf lowered the delay below 300 kHz by 67 ps at fast,
+3.0 V, 125 °C, code 15), and gr0 and vrc a droop of about 1.4 % between
+10 kHz and 100 kHz at code 15 and 125 °C.
 
 The change costs two budgets while their rows hold. Power is 43.1 mW at tt,
 code 8, boost code 3 (40.3 mW before) against the 42 mW budget and the
