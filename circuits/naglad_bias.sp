@@ -10,9 +10,8 @@ xm d vn s vss sg13_hv_nmos w=1u l=2u as=0.55p ad=0.55p ps=3.1u pd=3.1u
 * code lines
 * Each line's diode is eight units at Io, against the one unit of a fixed
 * line, because the units' gate-drain capacitance carries the signal of the
-* nodes they feed onto the line. Against one unit, the lines moved every
-* unit's current in a doublet near 300 kHz, and the group-delay variation
-* from 1 kHz read 10.9 % at tt, code 8 (design notes).
+* nodes they feed onto the line, and a one-unit diode let that signal move
+* every unit's current (design notes).
 .subckt naglad_bias_code vpu vnu vnr vbe vdd vss
 * source line, the DAC's Io into eight units
 xd1 mp vpu vdd naglad_psrc
@@ -234,10 +233,8 @@ xcl1 vcl vnf vss naglad_nsrc
 xcl2 vcl vnf vss naglad_nsrc
 
 * compressor load level, a second copy of r0
-* The input loop's low-frequency signal current returns through the
-* compressor's load replica. On r0 it moved every log node and cost about
-* 2.5 points of group-delay variation at code 15; on vcl the operating-point
-* search failed at slow, code 15, boost code 3 (design notes).
+* The load replica does not share vcl: there the operating-point search
+* failed at slow, code 15, boost code 3 (design notes).
 xfcz vdd gr0 vcz vss sg13_hv_nmos w=105u l=1u ng=8 as=21p ad=21p ps=115u pd=115u
 xcz1 vcz vnf vss naglad_nsrc
 xcz2 vcz vnf vss naglad_nsrc

@@ -461,7 +461,10 @@ current that enters iin), against 8 %. The delay rose from 6.93 ns at 1 kHz
 to 7.11 ns at 200 kHz and fell to 6.69 ns by 1 MHz, a doublet worth about
 0.01 dB of gain. The ac bench swept from 1 MHz and took its reference there,
 so it missed the doublet after 40 pF on the code lines had moved it below
-1 MHz.
+1 MHz. The bench now senses the current that enters iin. Dividing the
+coupling network's ideal transfer out of the response instead left errors
+of tens of nanoseconds near 1 kHz, where the coupling's own delay is about
+12 µs.
 
 Cause: the units' gate-drain capacitance (2.8 fF for a psrc, 0.8 fF for an
 nsrc) carries the signal of the nodes they feed onto the shared code lines,
@@ -489,10 +492,21 @@ Attempts, each a ``signoff sim`` ac sweep over the three corners, codes 0,
    no operating point at tt, code 8.
 2. The DAC at Io with every sink on vnu: none at fast, code 8 and slow,
    code 15.
-3. The compressor's shift returns on vnr, their own one-unit image of vpu:
-   none at ss, 3.6 V, -40 °C. r0's follower sinks on vnr as well converged
-   everywhere, but r0 was four times weaker at code 0, where tt read
-   10.8 %. That change was dropped.
+3. The feed of vnu's diode passed through an NMOS on vrc, so that the sinks
+   stay dead until gr0 is up: vrc stands only 0.9 V above vnu at fast,
+   125 °C, the NMOS limited the feed, and the filter was dead (gain
+   -49 dB at fast, code 15).
+4. The compressor's shift returns on vnr, their own one-unit image of vpu:
+   none at ss, 3.6 V, -40 °C, where r0's sixteen fixed sinks pulled r0
+   down in the search. The load replica's one-unit return on vnr as well
+   (it had stayed on vnu) made that corner converge, and this is kept.
+   Attempts on r0's follower sinks instead were dropped. All sixteen on vnr
+   converged everywhere, but r0 was four times weaker at code 0, where tt
+   read 10.8 %. Eight on vnr failed the search at slow, 3.0 V, -40 °C (with
+   the replica on r0) or at fast, code 15 (replica on vcl), and four on vnr
+   at fast, code 15. Their own one-unit image of the fixed line, passed by
+   an NMOS on vrc, converged but limited their current at fast, 125 °C
+   (40 µA against 62 µA), and fast, code 8 read 8.1 %.
 
 A second cause showed at code 15. With the code lines held by ideal
 capacitors tt, code 15 still read 7.75 %, and an ideal copy of r0 under the

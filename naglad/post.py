@@ -58,9 +58,9 @@ def _raw(name):
     return read_raw(path)
 
 
-def _response(name, vector="h"):
+def _response(name):
     data = read_raw(_path(name))
-    return np.real(_vector(data, "frequency")), _vector(data, vector)
+    return np.real(_vector(data, "frequency")), _vector(data, "h")
 
 
 def _gain_db(frequency, response, at_hz):
@@ -119,14 +119,15 @@ def _checked_log():
 
 def ac():
     _checked_log()
-    frequency, response = _response("ac.raw")
+    data = read_raw(_path("ac.raw"))
+    frequency = np.real(_vector(data, "frequency"))
+    response = _vector(data, "h")
     fc = cutoff(frequency, response, reference_hz=1e6)
     _print("fc_mhz", fc / 1e6)
     _print("gain_db", _gain_db(frequency, response, 1e6))
 
     # delay from the current that enters iin, so the coupling capacitor stays out
-    delay_frequency, filter_only = _response("ac.raw", "hin")
-    _print("gd_var_pct", delay_variation_pct(delay_frequency, filter_only, fc))
+    _print("gd_var_pct", delay_variation_pct(frequency, _vector(data, "hin"), fc))
 
 
 def boost():
