@@ -199,20 +199,17 @@ xcr0 r0 vss cap_cmim w=115u l=115u
 xpr0 r0 vss vss vdd sg13_hv_pmos w=640u l=1u ng=32 as=176p ad=176p ps=720u pd=720u
 
 * clamp level for the output section
-* A second reference current runs down a 0.42 V PTAT shift and a diode at
-* the chain replica's density into a copy of r0, so ishift stands at gr0
-* plus the shift and the follower puts vcr near r0 plus the shift. With its
-* own current the chain's top stays at gr0; at 3.0 V and 125 C this branch
-* runs short and vcr sits lower, which only moves the clamp's threshold.
+* A second reference current runs down a PTAT shift and a diode at the chain
+* replica's density into a copy of r0, so ishift stands at gr0 plus the shift
+* and the follower puts vcr that far above r0. With its own current the
+* chain's top stays at gr0. At 3.0 V and 125 C this branch runs short and
+* vcr sits lower, closer to isum (design notes, headroom table).
+* 32 kohm, 0.50 V at 27 C
 xrsh ishift shift vss rppd w=0.5u l=62u
-xrep2 shift shift copy vss sg13_hv_nmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=24u pd=24u
-* The copy, dead until gr0 comes up, takes the shift's current. Into r0,
-* which only sources, it lifted r0 in the operating-point search, and tt,
-* 3.6 V, -40 C found no operating point. The gate sits on vrc, gr0 through
-* its filter; on gr0 itself tt, 3.6 V, 125 C, code 8 found none.
-xfcq vdd vrc copy vss sg13_hv_nmos w=105u l=1u ng=8 as=21p ad=21p ps=115u pd=115u
-xcq1 copy vnf vss naglad_nsrc
-xcq2 copy vnf vss naglad_nsrc
+* The diode returns into vcz, whose follower has sinks to spare. Into r0,
+* which only sources, the current lifted r0 in the operating-point search,
+* and on a copy of r0 of its own some corners found no operating point.
+xrep2 shift shift vcz vss sg13_hv_nmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=24u pd=24u
 xclv ishift vss cap_cmim w=82u l=82u
 xfcr vdd ishift vcr vss sg13_hv_nmos w=600u l=0.45u ng=30 as=117p ad=117p ps=632u pd=632u
 * two units keep the follower biased when the ladder draws nothing
