@@ -10,9 +10,9 @@ vddd vddd 0 dc {vddd}
 xcodes fc0 fc1 fc2 fc3 b0 b1 0 naglad_codes code={code} boost={boost} level={vddd}
 
 * bias chain of the filter
-xref vdd 0 idac ifix ilvl ishift ref_loop ref_loop naglad_ref
+xref vdd 0 idac ifix ilvl ref_loop ref_loop naglad_ref
 xdac vdd 0 vddd fc0 fc1 fc2 fc3 b0 b1 idac vpu vpk naglad_dac
-xbias vdd 0 vpu vpk ifix ilvl ishift vnu vnr vpf vnf r0 vcr vcg vset vrc vfc vcl vcz naglad_bias
+xbias vdd 0 vpu vpk ifix ilvl vnu vnr vpf vnf r0 vcr vcg vset vrc vfc vcl vcz naglad_bias
 xpor vpf vpu vpk vdd 0 naglad_por
 
 * One E cell and the tap, each with its log-node bases on r0, where every log

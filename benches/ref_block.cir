@@ -21,7 +21,7 @@ Naglad reference block testbench
 vdd vdd 0 dc {vsup} pwl(0 0 100u {vsup})
 
 * reference, loop joined through the break sources
-xref vdd 0 idac ifix ilvl ishift ref_sense ref_drive naglad_ref
+xref vdd 0 idac ifix ilvl ref_sense ref_drive naglad_ref
 vbrk ref_sense ref_drive dc 0 ac 0
 ibrk 0 ref_drive dc 0 ac 0
 
@@ -51,7 +51,6 @@ xcfx nfix 0 cap_cmim w=40u l=40u
 
 * r0 level replica of naglad_bias
 vmlvl ilvl nlvl 0
-rshift ishift 0 100k
 xrep nlvl nlvl sr 0 sg13_hv_nmos w=9.7u l=2u as=5.3p ad=5.3p ps=20.4u pd=20.4u
 xr1 vbe sr 0 rppd w=0.5u l=60u
 xqa vbe vbe 0 0 npn13G2 Nx=1

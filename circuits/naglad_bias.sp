@@ -93,7 +93,7 @@ xr out r0 vss rppd w=0.5u l=18.6u
 xc out r0 cap_cmim w=115u l=115u
 .ends naglad_bias_level
 
-.subckt naglad_bias vdd vss vpu vpk ifix gr0 ishift vnu vnr vpf vnf r0 vcr vcg vset vrc vfc vcl vcz
+.subckt naglad_bias vdd vss vpu vpk ifix ilvl vnu vnr vpf vnf r0 vcr vcg vset vrc vfc vcl vcz
 
 * code lines, vpu straight from the DAC output
 xu vpu vnu vnr vbe vdd vss naglad_bias_code
@@ -151,12 +151,10 @@ xg21 vpf ifix vss naglad_bias_sink
 xf vpf vnf vbe vdd vss naglad_bias_pair
 
 * level chain
-* The reference's level current enters gr0 and runs down the follower
-* replica, a PTAT drop and a VBE, so every level rides on r0. gr0 is the
-* chain's top, at most 2.27 V (ss, 3.0 V, 125 C), which leaves the
-* reference's output cell its current at 3.0 V.
+* ilvl feeds, from the top: the shift to the collector level, the follower
+* replica at r0 and a VBE plus a PTAT drop, so every level rides on r0.
 xqa vbe vbe vss vss npn13G2 Nx=2
-* Trickle below 1 uA keeps xqa biased while gr0 is still off during a supply
+* Trickle below 1 uA keeps xqa biased while ilvl is still off during a supply
 * ramp. At picoamps, on gate leakage alone, the HBT model stalls the time step.
 xtk vbe vss vdd vdd sg13_hv_pmos w=0.5u l=40u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 * PTAT drop on 31 kohm cancels the VBE slope
@@ -166,6 +164,9 @@ xr1 vbe sr vss rppd w=0.5u l=60u
 xrep gr0 gr0 sr vss sg13_hv_nmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=24u pd=24u
 * 40 pF at the replica, about 100 kHz against the chain, filters the chain's noise
 xcf gr0 vss cap_cmim w=163u l=163u
+* collector shift, 32 kohm, 0.48 V at tt, 27 C
+xrsh gr0 ilvl vss rppd w=0.5u l=62u
+xclv ilvl vss cap_cmim w=82u l=82u
 
 * r0 follower
 * 660 uA from sixteen fixed sinks keeps it at the replica's density at every temperature.
@@ -199,19 +200,7 @@ xcr0 r0 vss cap_cmim w=115u l=115u
 xpr0 r0 vss vss vdd sg13_hv_pmos w=640u l=1u ng=32 as=176p ad=176p ps=720u pd=720u
 
 * clamp level for the output section
-* A second reference current runs down a PTAT shift and a diode at the chain
-* replica's density into a copy of r0, so ishift stands at gr0 plus the shift
-* and the follower puts vcr that far above r0. With its own current the
-* chain's top stays at gr0. At 3.0 V and 125 C this branch runs short and
-* vcr sits lower, closer to isum (design notes, headroom table).
-* 32 kohm, 0.50 V at 27 C
-xrsh ishift shift vss rppd w=0.5u l=62u
-* The diode returns into vcz, whose follower has sinks to spare. Into r0,
-* which only sources, the current lifted r0 in the operating-point search,
-* and on a copy of r0 of its own some corners found no operating point.
-xrep2 shift shift vcz vss sg13_hv_nmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=24u pd=24u
-xclv ishift vss cap_cmim w=82u l=82u
-xfcr vdd ishift vcr vss sg13_hv_nmos w=600u l=0.45u ng=30 as=117p ad=117p ps=632u pd=632u
+xfcr vdd ilvl vcr vss sg13_hv_nmos w=600u l=0.45u ng=30 as=117p ad=117p ps=632u pd=632u
 * two units keep the follower biased when the ladder draws nothing
 xb1 vcr vnf vss naglad_nsrc
 xb2 vcr vnf vss naglad_nsrc

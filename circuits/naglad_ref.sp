@@ -25,7 +25,7 @@ xc out vc m vdd sg13_hv_pmos w=1u l=0.5u as=0.55p ad=0.55p ps=3.1u pd=3.1u
 xr p n vss rppd w=1u l=13.53u
 .ends naglad_ref_rptat
 
-.subckt naglad_ref vdd vss idac ifix ilvl ishift ref_sense ref_drive
+.subckt naglad_ref vdd vss idac ifix ilvl ref_sense ref_drive
 
 * gate lines, current set by the amplifier output
 xpd vp vp vc vdd naglad_ref_pcell
@@ -115,7 +115,6 @@ xsn vpo byp vp vss sg13_hv_nmos w=2u l=1u as=1.1p ad=1.1p ps=5.1u pd=5.1u
 xo1 idac vpo vc vdd naglad_ref_pcell
 xo2 ifix vpo vc vdd naglad_ref_pcell
 xo3 ilvl vpo vc vdd naglad_ref_pcell
-xo4 ishift vpo vc vdd naglad_ref_pcell
 
 * wire load
 cw1 vp vdd 5f

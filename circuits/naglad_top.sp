@@ -18,9 +18,9 @@
 .subckt naglad_core iin iout fc0 fc1 fc2 fc3 b0 b1 vddd vdd vss
 + ref_sense ref_drive in_sense in_drive ve_sense ve_drive ep_sense ep_drive
 * reference, cutoff DAC and bias lines
-xref vdd vss idac ifix ilvl ishift ref_sense ref_drive naglad_ref
+xref vdd vss idac ifix ilvl ref_sense ref_drive naglad_ref
 xdac vdd vss vddd fc0 fc1 fc2 fc3 b0 b1 idac vpu vpk naglad_dac
-xbias vdd vss vpu vpk ifix ilvl ishift vnu vnr vpf vnf r0 vcr vcg vset vrc vfc vcl vcz naglad_bias
+xbias vdd vss vpu vpk ifix ilvl vnu vnr vpf vnf r0 vcr vcg vset vrc vfc vcl vcz naglad_bias
 xpor vpf vpu vpk vdd vss naglad_por
 
 * signal path

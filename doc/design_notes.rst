@@ -524,8 +524,8 @@ and 4.65 % at slow, 3.02, 5.49 and 7.71 % at fast. gd_variation_ranges
 holds at 33 of its 36 points. At code 15, 3.0 V and 125 °C it reads 9.28 %
 at tt, 8.87 % at slow and 9.76 % at fast. In diagnostic runs of the
 previous step (replica on vcl) ideal capacitors on the code lines or on the
-fixed lines moved those figures by 0.3 point or less, so the high-frequency
-shape there is a separate cause. At those three points the steps above read
+fixed lines moved those figures by 0.3 point or less, so a separate cause
+sets them: r0's level (next entry). At those three points the steps above read
 9.84, 9.01 and 11.80 % with the eight-unit lines, 9.18, 8.59 and 11.25 %
 with r0's sinks on vnr, and 8.85, 8.58 and 9.76 % with the replica on vcl
 (``signoff sim`` ac). The fixed lines still carry a smaller doublet (an
@@ -540,6 +540,71 @@ Step overshoot at tt is 2.77 % against the 1.5 % budget and the 5 % row.
 With the replica back on r0 it read 1.07 %, and on an ideal ground 2.81 %,
 so r0's signal had been cancelling part of the compressor's doublet. THD,
 dynamic range, boost, vce_max and every loop margin held or improved.
+
+r0 fell at 3.0 V and 125 °C
+---------------------------
+
+Failure: gd_variation_ranges reads 9.28 % at tt, 8.87 % at slow and 9.76 %
+at fast at code 15, 3.0 V and 125 °C (clean-clone run of c6078a2), against
+8 %. At fast the delay falls from 3.62 ns at 1 kHz to 3.31 ns near 54 MHz
+and rises to 3.66 ns near 122 MHz.
+
+Cause: the level chain stands too high for the reference's output cell at
+3.0 V. The cell (10 kΩ degeneration, mirror and cascode) feeds ilvl, 32 kΩ
+above gr0, where the clamp level's follower takes its gate, so the chain's
+top stands 2.81 V high at ff, 125 °C. At 3.0 V the cell's current falls
+18 %, the PTAT drop that sets r0 falls from 0.63 V to 0.51 V, and r0 from
+1.254 V to 1.117 V (headroom bench, fast, 125 °C, 3.6 V against 3.0 V).
+Every log node moves down with r0, and the E cells' loop devices lose
+0.14 V of VCE (0.60 V to 0.46 V). Which device turns r0's level into delay
+was not isolated. Diagnostic hand decks (the ac bench's netlist at code 15,
+3.0 V, 125 °C): the same cell with its output on a fixed 1.5 V and its
+current copied into the chain by a current-controlled source gave 7.08 % at
+tt, 6.30 % at slow and 7.79 % at fast. The clamp follower's gate on an
+ideal 2.81 V or 2.53 V instead left 9.77 % at fast, so the clamp level
+itself does not matter there. The shift alone cannot move down: vcr must
+stand 0.46 V to 0.77 V above r0, and any follower for it needs its gate a
+threshold higher, out of a cell's reach at 3.0 V and 125 °C.
+
+Attempts, each ending the chain at gr0 (ilvl into gr0 directly) and making
+vcr another way. Every one held gd_variation_ranges at all 36 points
+(7.75 % to 7.78 % at worst, fast, 3.0 V, 125 °C, code 15, ``signoff sim``
+ac), and every one left some bench without an operating point at 3.6 V or
+at ss:
+
+1. vcr as two fixed units into 13.5 kΩ to r0 (0.58 V at tt, 27 °C, PTAT),
+   with the clamp replica drawing one unit back and a seventeenth sink on
+   r0 to return the other. The ac bench converged at all 45 points, but
+   the vce bench did not at tt, 27 °C, code 0 and at fast, code 15.
+   Without the seventeenth sink five ac points failed. Its 10 pF across the
+   resistor also passed r0's own signal into isum (8.72 % and 176.9 MHz at
+   fast, 3.0 V, 125 °C, code 15, against 7.75 % and 171.4 MHz with it to
+   vss).
+2. The same cell on its own copy of r0, then with two diodes capping vcr at
+   r0 + 2 VBE, a third holding it above r0 - VBE, and a resistor sink on the
+   copy: one to four ac points failed each time, at different corners. An
+   ideal vcr (r0 plus a fifth of vdd - r0) converged at every point tried.
+   That points at the cell's units, alive while the reference is still off
+   (as in the entry "Gate lines standing on r0 stopped the operating
+   point"), but no gshunt-held run confirmed it.
+3. vcr's follower and shift kept, fed by a second reference output whose
+   current returns through a diode at the chain replica's density into r0:
+   tt, 3.6 V, -40 °C found no operating point at codes 0, 8 and 15, because
+   r0 only sources.
+4. The same into a copy of r0 of its own (a follower with two sinks): with
+   the follower's gate on gr0, tt, 3.6 V, 125 °C, code 8 found none. With
+   it on vrc the ac and vce benches converged, and the clean-clone run of
+   0c8b688 found none in the boost bench at ss, 3.0 V, -40 °C, code 8,
+   boost code 3.
+5. The same into vcz, the compressor load level's copy of r0: the ac,
+   boost and vce benches converged at every nominal point, and the
+   clean-clone run of d773fb9 found none in the loops bench at tt.
+
+Which corner failed moved with each small change, so the search is fragile
+at these lines. Not fixed: the circuit stays as it was, and
+gd_variation_ranges stays pending. What is left to try is a clamp level
+that is dead while the reference is off and needs no gate above the chain,
+checked over every bench's nominal points before a clean-clone run.
 
 E-cell loop speed at fast, code 15
 ----------------------------------

@@ -520,6 +520,13 @@ with their samples only by the whole sign-off.
      - serious
      - Eight-unit code-line diodes, the DAC at Io, the load replica off r0.
      - gd_variation, gd_variation_ranges
+   * - R50
+     - At 3.0 V, 125 °C, code 15, delay varied 9.8 %: the level chain
+       outran the reference cell; r0 fell 0.14 V.
+     - serious
+     - Not fixed. Ending the chain at gr0 cured it, but no clamp level
+       tried kept every operating point.
+     - gd_variation_ranges (pending)
 
 Review of the code-line change
 ------------------------------
@@ -540,8 +547,8 @@ architecture, with two single-thread runs of their own.
      - gd_variation_ranges reads 8.6 % to 9.8 % at code 15, 3.0 V,
        125 °C and was not on the pending list.
      - blocking
-     - Listed as pending with its figures. The cause there is the
-       high-frequency shape, not a bias line.
+     - Listed as pending with its figures. The cause there is r0's level
+       (R50), not the high-frequency shape.
      - gd_variation_ranges (pending)
    * - R45
      - Power at tt, code 8, boost code 3 rose by 2.5 mW to 42.8 mW, over
@@ -579,3 +586,65 @@ architecture, with two single-thread runs of their own.
      - None yet; it becomes visible once the high-frequency cause is
        fixed.
      - gd_variation_ranges (pending)
+
+Review of the level-chain attempts
+----------------------------------
+
+One fresh reviewer read the first attempt (vcr from two fixed units into a
+resistor to r0) with three single-thread runs of its own. A second fresh
+reviewer read the fourth (commit 0c8b688, the shift on its own reference
+current into a copy of r0) without simulating. Neither attempt was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R51
+     - First attempt: the vce bench found no operating point at fast,
+       code 15.
+     - blocking
+     - Not kept (design notes, attempts).
+     - vce_max
+   * - R52
+     - First attempt: the headroom bench's save list named a removed sink,
+       so pytest failed.
+     - blocking
+     - The save list is regenerated with every change of devices.
+     - pytest
+   * - R53
+     - Only the ac bench had run on commit 0c8b688, and figures in the
+       notes came from netlists that no longer held.
+     - blocking
+     - The clean-clone runs of 0c8b688 and d773fb9 ran every bench. Both
+       left an operating point unfound, so the circuit is unchanged.
+     - every row
+   * - R54
+     - First attempt: vcr's level depended on the output section's replica
+       sink.
+     - minor
+     - Not kept.
+     - vce_max
+   * - R55
+     - r0's sink-side PMOS (xpr0) conducts 23 to 26 µA at 125 °C, though
+       its comment calls it off at DC.
+     - minor
+     - None yet. It carries under 4 % of r0's follower current.
+     - none
+   * - R56
+     - Fourth attempt: at 3.0 V, 125 °C the shift's cell has about 0.1 V,
+       so vcr falls toward isum and the clamp may leak into it.
+     - serious
+     - Not kept. Any clamp level kept must be checked there (thd at tt,
+       3.0 V, 125 °C, and the headroom table).
+     - none yet
+   * - R57
+     - The shift's comment said 27 kΩ and 0.42 V. It is 32 kΩ, 0.48 V at
+       tt, 27 °C and 0.66 V at ff, 125 °C.
+     - minor
+     - Comment corrected.
+     - none

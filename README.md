@@ -64,7 +64,8 @@ cutoff at code 0 stays within
 at fast, and the one at code 15 within 134.9 to 143.3 MHz, 111.7 to
 117.5 MHz and 165.6 to 177.7 MHz. gd_variation_ranges holds at 33 of its
 36 points and misses at code 15, 3.0 V and 125 °C at every corner, where
-the ladder's high-frequency shape sets the delay (design notes). The
+the level chain runs out of headroom and r0 stands 0.14 V low (design
+notes). The
 figures are of the output current at iout: the pole of the load's own
 resistance and capacitance comes on top of them.
 
