@@ -224,15 +224,14 @@ def noise():
         print(f"contributor {rank}: {key} {100 * value / total:.1f} % of the output noise power")
 
 
-def vce():
+def _vce_runs(expected):
+    """Largest VCE over the deck's vce_*.raw runs, which must be those expected."""
     _checked_log()
     directory = os.environ.get("SIGNOFF_DIR", ".")
     text = "\n".join(open(os.path.join(directory, name)).read() for name in ("cells.spice", "run.sp"))
     terminals = hbt_terminals(text)
     runs = sorted(name for name in os.listdir(directory) if name.startswith("vce_") and name.endswith(".raw"))
-    expected = {"vce_code0_boost0.raw", "vce_code0_boost3.raw", "vce_code15_boost0.raw",
-                "vce_code15_boost3.raw", "vce_code0_square.raw", "vce_code8_tone.raw"}
-    missing = expected - set(runs)
+    missing = set(expected) - set(runs)
     if missing:
         raise MeasureError(f"vce runs missing: {sorted(missing)}")
     results = []
@@ -242,6 +241,15 @@ def vce():
         results.append(value)
     print(f"hbt_count = {len(terminals)}")
     _print("vce_max_v", worst(results, "max"))
+
+
+def vce():
+    _vce_runs({"vce_code0_boost0.raw", "vce_code0_boost3.raw", "vce_code15_boost0.raw",
+               "vce_code15_boost3.raw", "vce_code0_square.raw", "vce_code8_tone.raw"})
+
+
+def vce_square():
+    _vce_runs({"vce_square.raw"})
 
 
 def check():
@@ -327,7 +335,7 @@ def run_step(module, steps, argv):
 
 
 def main(argv):
-    run_step("naglad.post", {"ac": ac, "boost": boost, "thd": thd, "noise": noise, "vce": vce, "check": check,
+    run_step("naglad.post", {"ac": ac, "boost": boost, "thd": thd, "noise": noise, "vce": vce, "vce_square": vce_square, "check": check,
                              "step": step, "loops": loops, "cell_loops": cell_loops}, argv)
 
 

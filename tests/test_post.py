@@ -397,6 +397,20 @@ def test_vce_script_fails_on_a_missing_run(run_dir, missing):
         post.vce()
 
 
+def test_vce_square_script_reads_its_one_run(run_dir, capsys):
+    print("the square-wave run at boost code 0 alone")
+    write_vce_runs(run_dir, {"vce_square.raw": 1.52})
+    post.vce_square()
+    assert figures(capsys)["vce_max_v"] == pytest.approx(1.52)
+
+
+def test_vce_square_script_fails_without_its_run(run_dir):
+    print("no square-wave run: the code 0 run of the vce bench does not stand in")
+    write_vce_runs(run_dir, {"vce_code0_square.raw": 1.2})
+    with pytest.raises(MeasureError):
+        post.vce_square()
+
+
 # step bench
 
 STEP_LOG = "in0_ua = 338.488\niref_ua = 15.584\n"

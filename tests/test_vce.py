@@ -58,3 +58,33 @@ def test_netlist_without_hbt_fails():
 def test_port_count_mismatch_fails():
     with pytest.raises(MeasureError):
         hbt_terminals(".subckt inner c b e vss\nxq c b e vss npn13G2\n.ends\nxbad a b inner\n")
+
+
+def test_square_saves_list_is_current():
+    import contextlib
+    import io
+    from naglad import vce
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        vce.saves()
+    assert buffer.getvalue() == open(vce.SQUARE_SAVES).read(), \
+        "benches/vce_square_saves.inc is stale: run python3 -m naglad.vce saves"
+
+
+def test_square_saves_name_every_collector_and_emitter(tmp_path):
+    import contextlib
+    import io
+    from naglad import vce
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "vce_square.cir").write_text(
+        "title\n.include benches/cells.sp\nxa n1 n2 0 0 inner\nxq3 n1 n2 n4 0 npn13G2 Nx=1\n")
+    (tmp_path / "benches" / "cells.sp").write_text(
+        ".subckt inner c b e vss\nxq c b mid vss npn13G2 Nx=8\nrmid mid e 10\n.ends inner\n")
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        vce.saves(str(tmp_path))
+    saved = buffer.getvalue()
+    print(saved)
+    for net in ("v(n1)", "v(xa.mid)", "v(n4)"):
+        assert net in saved
+    assert "v(0)" not in saved
