@@ -29,6 +29,14 @@ xqf cf kt loop_sense vss npn13G2 Nx=2
 * collector cascode on vrc: the follower's base kt sits only one VBE above the
 * loop device's gate, so vfc would leave it 1.41 V of VCE at ff, -40 C
 xmf2 vdd vrc cf vss sg13_hv_nmos w=10u l=0.45u as=5.5p ad=5.5p ps=21u pd=21u
+* bleed, 0.8 uA to 1.9 uA over the corners, keeps the cascode on when the
+* follower turns off: at boost code 0 a square wave's edge swings the ladder
+* nodes so far that loop_sense falls to ground, and cf, held about 0.14 V
+* above its DC level (1.37 V at ff, -40 C), keeps the follower under 1.5 V
+* of VCE. Small, because at ss, 3.0 V, 125 C, boost code 3 the follower runs
+* saturated, and a lower cf pulls more of I_k into its base (this bleed
+* takes 1.1 uA of I_k's 160 uA there at code 15).
+xbl cf vnf vss vss sg13_hv_nmos w=0.5u l=10u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 xnf loop_sense vnf vss naglad_nsrc
 xmf et loop_drive vss vss sg13_hv_nmos w=20u l=0.45u as=11p ad=11p ps=42u pd=42u
 * 0.1 pF on kt gives the loop 59 to 61 degrees of margin at boost code 3 over

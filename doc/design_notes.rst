@@ -825,3 +825,63 @@ bench breaks it with the same Middlebrook injection as the other three, and
 the project row in_ve_loop_pm prints its margin. ``signoff sim`` loops,
 nominal: 61.1° at tt (crossover 3.24 GHz), 60.5° at slow, 61.4° at fast.
 
+
+Tap follower's VCE on the square wave at boost code 0
+-----------------------------------------------------
+
+Failure: on the vce bench's square wave (±0.9 I_in0, 5 MHz, 1 ns edges) at
+boost code 0, fast, 3.6 V, -40 °C, code 8, the boost tap's loop follower
+xlad.xtap.xqf reached 1.523 V of VCE (the vce_square deck run by hand
+without a time limit, before the fix). The vce bench runs that square only
+at boost code 3.
+
+Cause, from that run's waveforms: at boost code 0 the tap is biased by its
+0.4 µA trickle alone, and on the square's edges the ladder nodes that drive
+its bases swing far (x5 and x6 between 0.67 V and 1.31 V). The tap's loop
+gives way: from 200 ns on the loop node loop_sense sits at -0.02 V to
+0.04 V against 0.50 V at DC, and the follower's base at 0.36 V to 0.81 V
+against 1.31 V. With the follower off, its cascode xmf2 carries no current,
+and the follower's collector cf rose from 1.23 V to 1.51 V, vrc less the
+cascode's threshold.
+
+Attempts (hand decks of the vce_square netlist unless named):
+
+1. A clamp NMOS on loop_sense with its gate on vcl, as in the E cells
+   (1 µm by 0.6 µm): the follower fell to 1.33 V (worst HBT 1.473 V,
+   xlc.xqa1), but the whole filter found no operating point at ss, 3.6 V,
+   -40 °C, codes 8 and 15, and at ff, 3.6 V, 125 °C, boost code 0 the clamp
+   drew 10.5 µA of the loop sink's 39 µA at DC.
+2. A unit sink (naglad_nsrc on vnf) bleeding cf: the follower 1.24 V (worst
+   1.396 V, xqa1), and ss, 3.6 V, -40 °C converged. But at ss, 3.0 V,
+   125 °C, boost code 3, code 15 the tap reference's current fell from
+   127.6 µA to 97.9 µA (next paragraph).
+3. A 0.5 µm by 4 µm bleed on vnf: the follower 1.35 V, worst 1.402 V at
+   code 8 and 1.450 V at code 15 (xqa1, fast, -40 °C), but the operating
+   point was not found at tt, 3.6 V, 125 °C, codes 8 and 15, nor at fast,
+   125 °C, code 8 (``signoff sim`` vce_square). A 0.5 µm by 100 µm NMOS
+   with its gate on vdd, and the same bleed into loop_sense instead of
+   ground, failed at tt, 125 °C, code 8 alike; the unit sink of attempt 2
+   failed at tt, 125 °C, code 15.
+
+Kept: a 0.5 µm by 10 µm bleed on vnf from cf (0.8 µA to 1.9 µA over the
+corners), which keeps the cascode on and holds cf about 0.14 V above its DC
+level when the follower turns off. Which of these sizes lets the operating
+point be found is not explained; the search is as sensitive here as in the
+entries above. The kept one converged at all 57 points of a hand sweep of
+operating points (the 36 points of gd_variation_ranges, each corner's own
+point at codes 0, 8 and 15 and boost codes 0 and 3, the same at 3.6 V, and
+this row's 12 points). ``signoff sim`` vce_square, all 12 points: at most
+1.467 V at tt, 1.455 V at slow and 1.450 V at fast, each at the compressor's
+xqa1 at -40 °C (1.327 V to 1.426 V at 125 °C, at E-cell devices); the tap's
+follower at most 1.382 V (fast, -40 °C, code 8). Its loop still gives way
+there, so the tap's output on that square is not the designed one; only
+VCE is judged. The headroom bench at ss, 3.0 V, 125 °C and ff, 3.6 V, -40 °C,
+code 15 is unchanged but for the follower (VCE 0.768 V to 0.764 V); the
+table below is regenerated from those two runs.
+
+Found on the way, not mended: at ss, 3.0 V, 125 °C, boost code 3 the
+follower runs saturated (VCE 0.009 V, base-collector 0.80 V forward), so
+of the 159.5 µA that the vpk units feed the tap at code 15 its reference
+takes 126.5 µA and the follower's base the rest (this bleed takes 1.1 µA
+of it). No row runs boost code 3 at that crossing; it stands in
+``signoff/pending`` (naglad_tap_follower).

@@ -527,6 +527,12 @@ with their samples only by the whole sign-off.
      - Not fixed. Ending the chain at gr0 cured it, but no clamp level
        tried kept every operating point.
      - gd_variation_ranges (pending)
+   * - R58
+     - At boost code 0 the square wave's edges turn the tap's loop
+       follower off; its collector rose to 1.52 V of VCE (fast, -40 °C).
+     - minor
+     - A 0.5 µm by 10 µm bleed keeps its cascode on.
+     - vce_square_boost0
 
 Review of the code-line change
 ------------------------------

@@ -47,6 +47,7 @@ from 1 kHz. `signoff/pending` lists every open row with its reason.
 | dynamic_range_stretch (stretch row) | ≥ 50 dB | **48.8 dB** | **47.7 dB** | **49.8 dB** |
 | boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.42 / 6.12 / 5.90 dB | 6.41 / 6.43 / 6.17 dB | 6.58 / 6.07 / 5.84 dB |
 | vce_max at 3.6 V | ≤ 1.5 V | 1.328 V | 1.453 V | 1.429 V |
+| vce_square_boost0, square wave at boost code 0, codes 8 and 15, 3.6 V, −40 and 125 °C (own row; `signoff sim` run of this revision) | ≤ 1.5 V | 1.467 V | 1.455 V | 1.450 V |
 | power, code 8, boost 3 | ≤ 50 mW | 43.1 mW | | |
 | ref_loop_pm | ≥ 45° | 85.1° | 84.8° | 90.3° |
 | in_loop_pm | ≥ 45° | 50.8° | 51.1° | 51.0° |
@@ -71,7 +72,9 @@ resistance and capacitance comes on top of them.
 
 vce_max meets its row but not the 100 mV margin the design aims for at slow
 (the compressor's xqa1 on the square wave's edge) and fast (an E-cell
-reference on that edge); see the design notes. por_release spans
+reference on that edge); see the design notes. vce_square_boost0 misses
+that margin at every corner, at the same devices (xqa1 at −40 °C, an
+E-cell reference at 125 °C). por_release spans
 2.517 V to 2.701 V over its 72 samples. The startup bench passes at every
 corner, with the output current at 200 µs at 0.71 to 0.83 of its settled
 value, and takes 4.5 to 7.4 minutes of its 12. Every 10 ms ramp of
