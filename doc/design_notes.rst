@@ -877,7 +877,12 @@ follower at most 1.382 V (fast, -40 °C, code 8). Its loop still gives way
 there, so the tap's output on that square is not the designed one; only
 VCE is judged. The headroom bench at ss, 3.0 V, 125 °C and ff, 3.6 V, -40 °C,
 code 15 is unchanged but for the follower (VCE 0.768 V to 0.764 V); the
-table below is regenerated from those two runs.
+table below is regenerated from those two runs. The added device shifts the
+kit's mismatch draws of every device after it in the netlist, so the
+clean-clone run of f306e76 drew other samples (``signoff/pending`` gives
+their figures); the circuit without the bleed, with an inert device of its
+size in its place, gave the same gain at 11 of the 12 tt, code 8 samples to
+1 mdB (the twelfth found no operating point in its time).
 
 Found on the way, not mended: at ss, 3.0 V, 125 °C, boost code 3 the
 follower runs saturated (VCE 0.009 V, base-collector 0.80 V forward), so

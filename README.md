@@ -83,11 +83,17 @@ the code-line release).
 
 Under mismatch (12 fixed-seed samples, at −40 °C and 125 °C for the cutoff
 rows, 8 for thd) some samples reach no operating point within their bench's
-time: 4 of 72 for fc_low, 7 of 72 for fc_high, 3 of 36 for gain and 3 of 24
-for thd. Of those that do, the gain spreads from −2.54 dB to +2.41 dB (28 of
-33 outside ±1 dB), the cutoff at code 0 reaches 34.0 MHz (7 of 68 above
-30 MHz), the one at code 15 stays within 103.1 to 232.1 MHz, and THD within
-0.024 % to 0.335 %. The gain spread comes from HBT mismatch: the kit draws
+time: 4 of 72 for fc_low, 3 of 72 for fc_high, 4 of 36 for gain and 3 of 24
+for thd (clean-clone run of f306e76). Of those that do, the gain spreads
+from −2.41 dB to +3.53 dB (21 of 32 outside ±1 dB), the cutoff at code 0
+reaches 34.1 MHz (11 of 68 above 30 MHz), the one at code 15 spans 97.7 to
+221.2 MHz (one sample, slow at −40 °C, under 100 MHz), and THD 0.028 % to
+0.393 %. These are other draws than those of earlier revisions: the kit
+draws each instance's mismatch in netlist order, so the boost tap's bleed
+device shifted the draws of the devices after it. The circuit without the
+bleed, with an inert device of its size in its place, gives the same gain
+to 1 mdB at 11 of the 12 tt samples (the twelfth found no operating point
+in its time). The gain spread comes from HBT mismatch: the kit draws
 each npn13G2 instance's emitter area with a 10 % deviation whatever its Nx,
 so matched pairs built from two large instances match poorly (design
 notes). A second draw of 12 samples at tt, code 8 (`signoff sim --seed 2`)
