@@ -51,6 +51,7 @@ from 1 kHz. `signoff/pending` lists every open row with its reason.
 | power, code 8, boost 3 | ≤ 50 mW | 43.1 mW | | |
 | ref_loop_pm | ≥ 45° | 85.1° | 84.8° | 90.3° |
 | in_loop_pm | ≥ 45° | 50.8° | 51.1° | 51.0° |
+| in_loop_pm_codes, codes 0 / 8 / 15 (own row) | ≥ 45° | 58.5 / 50.8 / **44.2°** | 58.7 / 51.1 / **44.7°** | 58.9 / 51.0 / **44.2°** |
 | ep_loop_pm | ≥ 45° | 71.0° | 72.1° | 70.4° |
 | in_ve_loop_pm (own row) | ≥ 45° | 61.1° | 60.5° | 61.4° |
 | ecell_loop_pm, codes 0 / 8 / 15 (own row) | ≥ 45° | 73.8 / 56.3 / 46.9° | 74.1 / 57.3 / 48.3° | 79.5 / 57.3 / 45.9° |
