@@ -143,8 +143,13 @@ xzreturn vcz vnr vss naglad_nsrc
 xcz z vss cap_cmim w=100u l=100u
 
 * damp the input node near crossover
-* the corner sits near 700 MHz, so the resistor adds almost no noise in the passband
-xrd iin d vss rppd w=1u l=2u
+* Above the corner (near 1.4 GHz) the input node looks into xrd, about 300 ohm, which
+* sets the loop gain at crossover. At code 15 the injection array, an emitter follower
+* into the ladder's node 1, loads b with a negative conductance near 1.5 GHz (-1.3 mS
+* at tt against +0.4 mS at code 0) and lowers the loop's second pole; 2 um width puts
+* the crossover under it at every code (590 ohm left 44 deg). Below 200 MHz the pair
+* is nearly all xcd, so the passband loop gain and noise stay as they were.
+xrd iin d vss rppd w=2u l=2u
 xcd d vss cap_cmim w=16u l=16u
 
 * wire load

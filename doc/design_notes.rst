@@ -890,3 +890,60 @@ of the 159.5 µA that the vpk units feed the tap at code 15 its reference
 takes 126.5 µA and the follower's base the rest (this bleed takes 1.1 µA
 of it). No row runs boost code 3 at that crossing; it stands in
 ``signoff/pending`` (naglad_tap_follower).
+
+Input loop margin at code 15
+----------------------------
+
+Failure: the project row in_loop_pm_codes (the input loop's phase margin at
+codes 0, 8 and 15) read 44.2° at tt, 44.7° at slow and 44.2° at fast at
+code 15, against 58.5° to 58.9° at code 0 (``signoff sim`` loops, nominal);
+41.0° at ff, bcs, 3.6 V, -40 °C, code 15 (hand deck of the loops netlist).
+The locked row in_loop_pm runs at code 8 alone, where the loop had 51°.
+
+Cause: a hand deck of the loops netlist at tt with a 0 V probe in each
+branch at the loop amplifier's output node b. The injection array xqj has
+its base on b and its emitter on the ladder's node 1, so it is an emitter
+follower into node 1's capacitance. At code 15 its 40 mS lets node 1 follow
+b to 1 GHz (-0.1 dB there, against -15 dB at code 0), and its base
+admittance has a real part of -1.3 mS at 1.5 GHz (+0.4 mS at code 0),
+against xrz's 6.1 mS; the other branches at b do not move with the code.
+So the pole at b loses damping, and b over the amplifier's input lags 12°
+more at 1.5 GHz at code 15 than at code 0. A base resistor on each xqj
+would cure it but adds its noise straight to the injection (2 gm R of the
+injection's shot noise, about 8 at code 15 for 100 Ω in all), so it was not tried.
+
+Attempts (hand decks of the loops and ac netlists, and the 57 operating
+points of the sweep in the entry on the tap follower above):
+
+1. A series 460 Ω (rppd 1 µm by 1.5 µm) and 0.8 pF from b to ground, zero
+   near 430 MHz: 56.3° at tt, code 15, 53.1° at ff, -40 °C, 3.6 V, and
+   gd_variation at fast, code 15 7.85 %. But the whole filter found no
+   operating point at tt, 3.6 V, 125 °C, code 0, in four placements (either
+   device on b, at the top of the compressor or beside xrz).
+2. xrz 2.5 µm wide (about 130 Ω against 165 Ω): 54.7° to 55.1° at the three
+   corners and 51.2° at ff, -40 °C, and all 57 points converged. But the
+   passband loop gain fell 1.1 dB at 100 MHz, and ``signoff sim`` read
+   gd_variation at fast, code 15 8.19 % (7.71 % before: the row missed),
+   gd_variation_ranges 10.26 % at worst (9.76 %), vce_max at tt 1.463 V at
+   xlc.xqin1 (1.328 V) and vce_square_boost0 1.491 V at tt. xrz 3 µm wide
+   gave 59.9° at worst but no operating point at 9 of the 57 points.
+3. The loop amplifier's tail at 12 units and its load at 6, with xrz at
+   2.5 µm, to keep the passband gain: 48.6° at tt, code 15, and no operating
+   point at ff, -40 °C, 3.6 V.
+
+Kept: the input node's damping resistor xrd at 2 µm by 2 µm (about 300 Ω
+against 590 Ω). Above its corner the input node looks into xrd, so the loop
+gain at crossover falls and the crossover moves under the pole at b
+(1.55 GHz to 1.36 GHz at tt, code 15), while below 200 MHz the pair is
+nearly all xcd and the passband loop gain stays. All 57 points converged.
+``signoff sim`` of this revision, nominal: in_loop_pm_codes 62.5 / 55.3 /
+49.1° at tt, 62.8 / 55.7 / 49.6° at slow and 62.3 / 55.0 / 48.5° at fast
+(codes 0 / 8 / 15); 45.8° at ff, -40 °C, 3.6 V, code 15 (hand deck). Every
+row holds where it held, but the damped loop took part of the delay
+flatness at fast, code 15: gd_variation 7.96 % (7.71 %), and
+gd_variation_ranges 9.67 / 8.86 / 9.91 % at worst (9.28 / 8.87 / 9.76 %).
+Each of the damping changes tried raised that figure, so the filter at fast,
+code 15 takes a part of its flat delay from the input loop's peaking. The
+input loop keeps its margin over 45° but not the architecture's 60° budget at
+codes 8 and 15. The headroom bench at both ends gives the figures of the
+headroom table above (only the names of equal devices differ).

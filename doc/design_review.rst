@@ -533,6 +533,12 @@ with their samples only by the whole sign-off.
      - minor
      - A 0.5 µm by 10 µm bleed keeps its cascode on.
      - vce_square_boost0
+   * - R59
+     - At code 15 the injection array, an emitter follower into node 1,
+       loads b with negative conductance: input loop 44.2° (tt).
+     - minor
+     - xrd at 300 Ω lowers the crossover under that pole.
+     - in_loop_pm_codes
 
 Review of the code-line change
 ------------------------------

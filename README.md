@@ -19,7 +19,10 @@ feedforward tap that leaves the group delay flat.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), from the
+Every figure is from the schematic (no layout is drawn yet). The nominal
+figures of the ac, step, thd, noise, boost, vce, vce_square and loops benches
+are from `signoff sim` runs of this revision with every row's own points;
+the others are from the
 clean-clone CI run of commit c6078a2 (`.ci/run` with an empty HOME; it took
 37.2 minutes on 8 cores and 279 CPU-minutes, and `signoff run
 signoff/naglad.toml` ended SIGNOFF OPEN: every failing item is in
@@ -34,26 +37,26 @@ from 1 kHz. `signoff/pending` lists every open row with its reason.
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | cutoff, code 0 (fc_low) | ≤ 30 MHz | 21.2 MHz | 17.5 MHz | 26.2 MHz |
-| cutoff, code 8 | | 84.7 MHz | 72.9 MHz | 102.3 MHz |
-| cutoff, code 15 (fc_high) | ≥ 100 MHz | 137.4 MHz | 117.5 MHz | 165.6 MHz |
+| cutoff, code 8 | | 84.9 MHz | 73.1 MHz | 102.5 MHz |
+| cutoff, code 15 (fc_high) | ≥ 100 MHz | 138.2 MHz | 118.2 MHz | 166.4 MHz |
 | gain at 1 MHz, code 8 | ±1 dB | −0.07 dB | −0.18 dB | +0.10 dB |
 | gain at 1 MHz, codes 0 / 15 | | −0.85 / +0.16 dB | −0.89 / −0.06 dB | −0.80 / +0.66 dB |
-| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 2.61 / 4.49 / 5.69 % | 3.09 / 3.73 / 4.65 % | 3.02 / 5.49 / 7.71 % |
-| gd_variation_ranges, worst of codes 0 / 8 / 15 at 3.0 and 3.6 V, −40 and 125 °C (own row) | ≤ 8 % | **9.28 %** | **8.87 %** | **9.76 %** |
-| step_tt overshoot, code 8 | ≤ 5 % | 2.77 % | | |
-| thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.186 % | 0.156 % | 0.280 % |
-| thd_stretch (stretch row) | ≤ 0.5 % | 0.186 % | 0.156 % | 0.280 % |
+| gd_variation, codes 0 / 8 / 15 | ≤ 8 % | 2.62 / 4.49 / 5.82 % | 3.09 / 3.73 / 4.62 % | 3.02 / 5.73 / 7.96 % |
+| gd_variation_ranges, worst of codes 0 / 8 / 15 at 3.0 and 3.6 V, −40 and 125 °C (own row) | ≤ 8 % | **9.67 %** | **8.86 %** | **9.91 %** |
+| step_tt overshoot, code 8 | ≤ 5 % | 2.78 % | | |
+| thd, 5 MHz, m = 0.5, code 8 | ≤ 1 % | 0.186 % | 0.156 % | 0.281 % |
+| thd_stretch (stretch row) | ≤ 0.5 % | 0.186 % | 0.156 % | 0.281 % |
 | dynamic_range, code 8 | ≥ 45 dB | 48.8 dB | 47.7 dB | 49.8 dB |
 | dynamic_range_stretch (stretch row) | ≥ 50 dB | **48.8 dB** | **47.7 dB** | **49.8 dB** |
-| boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.42 / 6.12 / 5.90 dB | 6.41 / 6.43 / 6.17 dB | 6.58 / 6.07 / 5.84 dB |
-| vce_max at 3.6 V | ≤ 1.5 V | 1.328 V | 1.453 V | 1.429 V |
-| vce_square_boost0, square wave at boost code 0, codes 8 and 15, 3.6 V, −40 and 125 °C (own row; `signoff sim` run of this revision) | ≤ 1.5 V | 1.467 V | 1.455 V | 1.450 V |
+| boost_max, codes 0 / 8 / 15 | 4.5 to 7.5 dB | 6.42 / 6.13 / 5.94 dB | 6.41 / 6.45 / 6.23 dB | 6.58 / 6.09 / 5.88 dB |
+| vce_max at 3.6 V | ≤ 1.5 V | 1.328 V | 1.455 V | 1.429 V |
+| vce_square_boost0, square wave at boost code 0, codes 8 and 15, 3.6 V, −40 and 125 °C (own row) | ≤ 1.5 V | 1.466 V | 1.456 V | 1.454 V |
 | power, code 8, boost 3 | ≤ 50 mW | 43.1 mW | | |
 | ref_loop_pm | ≥ 45° | 85.1° | 84.8° | 90.3° |
-| in_loop_pm | ≥ 45° | 50.8° | 51.1° | 51.0° |
-| in_loop_pm_codes, codes 0 / 8 / 15 (own row) | ≥ 45° | 58.5 / 50.8 / **44.2°** | 58.7 / 51.1 / **44.7°** | 58.9 / 51.0 / **44.2°** |
+| in_loop_pm | ≥ 45° | 55.3° | 55.7° | 55.0° |
+| in_loop_pm_codes, codes 0 / 8 / 15 (own row) | ≥ 45° | 62.5 / 55.3 / 49.1° | 62.8 / 55.7 / 49.6° | 62.3 / 55.0 / 48.5° |
 | ep_loop_pm | ≥ 45° | 71.0° | 72.1° | 70.4° |
-| in_ve_loop_pm (own row) | ≥ 45° | 61.1° | 60.5° | 61.4° |
+| in_ve_loop_pm (own row) | ≥ 45° | 62.1° | 61.7° | 62.3° |
 | ecell_loop_pm, codes 0 / 8 / 15 (own row) | ≥ 45° | 73.8 / 56.3 / 46.9° | 74.1 / 57.3 / 48.3° | 79.5 / 57.3 / 45.9° |
 | tap_loop_pm, code 8, boost 3 (own row) | ≥ 45° | 70.0° | 70.9° | 70.1° |
 | por_release, 12 samples, −40 °C and 125 °C (own row) | ≤ 2.8 V | 2.684 V | 2.701 V | 2.678 V |
@@ -62,9 +65,9 @@ from 1 kHz. `signoff/pending` lists every open row with its reason.
 
 Over the supply and temperature ends (the runs of gd_variation_ranges) the
 cutoff at code 0 stays within
-20.99 to 21.43 MHz at tt, 17.30 to 17.51 MHz at slow and 25.87 to 26.63 MHz
-at fast, and the one at code 15 within 134.9 to 143.3 MHz, 111.7 to
-117.5 MHz and 165.6 to 177.7 MHz. gd_variation_ranges holds at 33 of its
+20.99 to 21.43 MHz at tt, 17.30 to 17.54 MHz at slow and 25.87 to 26.63 MHz
+at fast, and the one at code 15 within 135.6 to 144.1 MHz, 112.3 to
+118.2 MHz and 166.4 to 178.8 MHz. gd_variation_ranges holds at 33 of its
 36 points and misses at code 15, 3.0 V and 125 °C at every corner, where
 the level chain runs out of headroom and r0 stands 0.14 V low (design
 notes). The
