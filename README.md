@@ -87,12 +87,16 @@ the code-line release).
 
 Under mismatch (12 fixed-seed samples, at −40 °C and 125 °C for the cutoff
 rows, 8 for thd) some samples reach no operating point within their bench's
-time: 4 of 72 for fc_low, 3 of 72 for fc_high, 4 of 36 for gain and 3 of 24
-for thd (clean-clone run of f306e76). Of those that do, the gain spreads
-from −2.41 dB to +3.53 dB (21 of 32 outside ±1 dB), the cutoff at code 0
-reaches 34.1 MHz (11 of 68 above 30 MHz), the one at code 15 spans 97.7 to
-221.2 MHz (one sample, slow at −40 °C, under 100 MHz), and THD 0.028 % to
-0.393 %. These are other draws than those of earlier revisions: the kit
+time: 2 of 72 for fc_low, 4 of 72 for fc_high, 4 of 36 for gain and 4 of 24
+for thd (clean-clone run of a00a796). Of those that do, the gain spreads
+from −2.41 dB to +3.69 dB (22 of 32 outside ±1 dB), the cutoff at code 0
+reaches 34.1 MHz (11 of 70 above 30 MHz), the one at code 15 spans 98.2 to
+222.6 MHz (one sample, slow at −40 °C, under 100 MHz), and THD 0.028 % to
+0.393 %. The group-delay variation of the same ac samples (the cutoff and
+gain rows' 170 runs that give a value) spans 5.14 % to 76.2 %, 30 of them
+within 8 % (median 16.8 %): under mismatch the delay is far from flat,
+although the nominal corners hold 8 % but at code 15, 3.0 V and 125 °C.
+These are the draws of every revision since f306e76: the kit
 draws each instance's mismatch in netlist order, so the boost tap's bleed
 device shifted the draws of the devices after it. The circuit without the
 bleed, with an inert device of its size in its place, gives the same gain
@@ -100,9 +104,8 @@ to 1 mdB at 11 of the 12 tt samples (the twelfth found no operating point
 in its time). The gain spread comes from HBT mismatch: the kit draws
 each npn13G2 instance's emitter area with a 10 % deviation whatever its Nx,
 so matched pairs built from two large instances match poorly (design
-notes). A second draw of 12 samples at tt, code 8 (`signoff sim --seed 2`)
-put 7 of 12 outside ±1 dB, against 6 of 9 for the circuit before this
-revision. These rows are open and listed in `signoff/pending`.
+notes). A second draw of 12 samples at tt, code 8 (`signoff sim --seed 2`, on
+the circuit of c6078a2) put 7 of 12 outside ±1 dB. These rows are open and listed in `signoff/pending`.
 
 ## Tools
 
@@ -138,9 +141,9 @@ the Python packages pinned in `requirements.txt`) and calls `make test`.
 |---|---|---|
 | vdd, vss | 3.0 to 3.6 V | analog supply |
 | vddd | 1.08 to 1.32 V | code pin level |
-| iin | regulated at vset (1.61 V at tt), below 20 Ω at low frequency (block testbench: 9 Ω at 1 MHz, 43 Ω at 20 MHz, code 8) | signal current from a DC-free source, peak below I_in0 |
-| iout | hv NMOS drain, 1.5 V to vdd | I_out0 plus signal, sunk from the load |
-| fc_code[3:0] (fc0 to fc3) | vddd logic | cutoff code, Io = 31.4 µA × (2.5 + code) at 27 °C |
+| iin | regulated at vset (1.61 V at tt), below 20 Ω at low frequency (block testbench: 9 Ω at 1 MHz, 43 Ω at 20 MHz, code 8) | signal current from a DC-free source, peak below 0.9 I_in0, the amplitude of the vce bench's square wave with 1 ns edges; a larger square input drives the input device xqin past the specification's 1.5 V of VCE |
+| iout | hv NMOS drain, 1.5 V to vdd | I_out0 plus signal, sunk from the load. The cutoff, gain and group-delay figures above are of this current; the pole of the load's own resistance and capacitance comes on top of them (near 159 MHz for the benches' 2 kΩ with 0.5 pF, which takes the code-15 cutoff read across that load lower) |
+| fc_code[3:0] (fc0 to fc3) | vddd logic | cutoff code, Io = 31.4 µA × (2.5 + code) at 27 °C. Set the code before the signal: a step of the code while running is not supported, and a step from 0 to 15 at tt (pins through 1 kΩ, 1 ns edges) was seen in a hand run to leave the output oscillating near full scale for microseconds (no bench of the project runs it yet) |
 | boost_code[1:0] (b0, b1) | vddd logic | boost ratio k = code/3 |
 
 I_in0 and I_out0 are PTAT, 330 µA by design at 27 °C. The bench probe reads
